@@ -1,0 +1,56 @@
+lorsig dc_transfer: conversions at -0.6, 0 and +0.6 V, decimator co-simulated
+
+* ----------------------------------------------------------------------------
+* Bench
+* ----------------------------------------------------------------------------
+
+.include bench/harness.spice
+.include bench/decimator_cosim.spice
+
+* conversions start 262 cycles apart, after the 64-cycle hold-off
+.param n1 = 68
+.param n2 = 330
+.param n3 = 592
+
+* START one cycle wide, so exactly one rising CLK edge samples it
+VSTART start_s 0 pwl(0 0
++ {n1 * tclk} 0 {n1 * tclk + tedge} {vdd} {(n1 + 1) * tclk} {vdd} {(n1 + 1) * tclk + tedge} 0
++ {n2 * tclk} 0 {n2 * tclk + tedge} {vdd} {(n2 + 1) * tclk} {vdd} {(n2 + 1) * tclk + tedge} 0
++ {n3 * tclk} 0 {n3 * tclk + tedge} {vdd} {(n3 + 1) * tclk} {vdd} {(n3 + 1) * tclk + tedge} 0)
+RSTART start_s start 1k
+
+* input steps while the integrators are held in reset
+VIN   vin 0 pwl(0 -0.6
++ {(n2 - 2) * tclk} -0.6 {(n2 - 2) * tclk + 10n} 0
++ {(n3 - 2) * tclk} 0    {(n3 - 2) * tclk + 10n} 0.6)
+
+* ----------------------------------------------------------------------------
+* ADC
+* ----------------------------------------------------------------------------
+
+XMOD  vdd 0 vref inp inn clk rstint bit modulator
+XDEC  clk rst_n start bit d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 done
++     rstint vdd 0 decimator_rtl image="$ROOT/build/decimator/decimator.vvp"
+CBIT  bit    0 10f
+CRST  rstint 0 20f
+
+.control
+set num_threads=1
+* ngspice drops trtol to 1 when XSPICE devices are present, which triples the
+* timepoints; the co-simulated logic needs no tighter step than the analog core.
+set xtrtol=7
+save clk bit rstint done d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ xmod.x1p xmod.x1n xmod.xint1.sump xmod.xint1.sumn xmod.xint2.sump xmod.xint2.sumn
+tran 20n 3.31m 0 50n
+
+let word = (v(d0) gt 0.8) + 2 * (v(d1) gt 0.8) + 4 * (v(d2) gt 0.8) + 8 * (v(d3) gt 0.8)
++ + 16 * (v(d4) gt 0.8) + 32 * (v(d5) gt 0.8) + 64 * (v(d6) gt 0.8) + 128 * (v(d7) gt 0.8)
++ + 256 * (v(d8) gt 0.8) + 512 * (v(d9) gt 0.8) + 1024 * (v(d10) gt 0.8) + 2048 * (v(d11) gt 0.8)
++ + 4096 * (v(d12) gt 0.8) + 8192 * (v(d13) gt 0.8) + 16384 * (v(d14) gt 0.8) + 32768 * (v(d15) gt 0.8)
+let cm1 = (v(xmod.xint1.sump) + v(xmod.xint1.sumn)) / 2
+let cm2 = (v(xmod.xint2.sump) + v(xmod.xint2.sumn)) / 2
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(clk) v(bit) v(rstint) v(done) word cm1 cm2
+.endc
+.end

@@ -1,0 +1,25 @@
+# ----------------------------------------------------------------------------
+# synth.tcl    decimator synthesis onto sky130_fd_sc_hd
+# ----------------------------------------------------------------------------
+
+yosys -import
+
+set liberty "$::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+set out     "build/decimator"
+
+# Read and map
+read_liberty -lib $liberty
+read_verilog -sv rtl/decimator.sv
+synth -top decimator -flatten
+dfflibmap -liberty $liberty
+abc -liberty $liberty -dont_use *lpflow* -dont_use *probe*
+opt_clean -purge
+
+# Constants
+hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+opt_clean -purge
+
+# Outputs
+tee -o $out/synth_stat.txt stat -liberty $liberty
+write_json $out/decimator.json
+write_verilog -noattr $out/decimator_synth.v

@@ -1,0 +1,80 @@
+# ----------------------------------------------------------------------------
+# logic.mk    decimator test, synthesis, netlist and co-simulation image
+# ----------------------------------------------------------------------------
+
+LOGIC_BUILD   := build/decimator
+LOGIC_RTL     := rtl/decimator.sv
+LOGIC_KIT     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LOGIC_MODELS  := $(PDK_ROOT)/sky130A/libs.tech/combined
+LOGIC_PORTS   := CLK RST_N START BIT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 \
+                 DONE RSTINT VPWR VGND
+
+.PHONY: rtl-test gate-test decimator-netlist cosim cosim-check netlist-check
+
+# Icarus testbench
+rtl-test: $(LOGIC_BUILD)/decimator_tb.vvp
+	vvp -n $< | tee $(LOGIC_BUILD)/rtl_test.log
+	grep -qx 'failures = 0' $(LOGIC_BUILD)/rtl_test.log
+	grep -qx 'unknown_outputs = 0' $(LOGIC_BUILD)/rtl_test.log
+
+$(LOGIC_BUILD)/decimator_tb.vvp: $(LOGIC_RTL) tests/decimator_tb.sv | $(LOGIC_BUILD)
+	iverilog -g2012 -Wall -o $@ $^
+
+# Same testbench on the synthesized gates, with the kit's functional models
+gate-test: $(LOGIC_BUILD)/decimator_gates.vvp
+	vvp -n $< | tee $(LOGIC_BUILD)/gate_test.log
+	grep -qx 'failures = 0' $(LOGIC_BUILD)/gate_test.log
+	grep -qx 'unknown_outputs = 0' $(LOGIC_BUILD)/gate_test.log
+
+$(LOGIC_BUILD)/decimator_gates.vvp: $(LOGIC_BUILD)/decimator.json tests/decimator_tb.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -s decimator_tb -o $@ \
+	    $(LOGIC_KIT)/verilog/primitives.v $(LOGIC_KIT)/verilog/sky130_fd_sc_hd.v \
+	    $(LOGIC_BUILD)/decimator_synth.v tests/decimator_tb.sv
+
+# Synthesis and kit-ordered SPICE netlist
+decimator-netlist: $(LOGIC_BUILD)/decimator.spice
+
+$(LOGIC_BUILD)/decimator.json: $(LOGIC_RTL) flow/synth.tcl | $(LOGIC_BUILD)
+	yosys -q -l $(LOGIC_BUILD)/synth.log -c flow/synth.tcl
+
+$(LOGIC_BUILD)/decimator.spice: $(LOGIC_BUILD)/decimator.json flow/spice_netlist.py
+	python3 flow/spice_netlist.py $< $(LOGIC_KIT)/spice/sky130_fd_sc_hd.spice $@ \
+	    --top decimator --order "$(LOGIC_PORTS)"
+
+# Image for d_cosim
+cosim: $(LOGIC_BUILD)/decimator.vvp
+
+$(LOGIC_BUILD)/decimator.vvp: $(LOGIC_RTL) | $(LOGIC_BUILD)
+	iverilog -g2012 -o $@ $<
+
+# Decks outside signoff get the typical header that signoff would give them.
+# The continuous models expand far faster than the binned ones of sky130.lib.spice.
+LOGIC_CONTINUOUS := parameters_fet_tt parameters_res_nom parameters_cap_nom models_global \
+                    models_fet models_bjt models_diodes models_resistors models_capacitors
+LOGIC_CORNER     := corners/tt.spice corners/tt/specialized_cells.spice \
+                    rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice
+
+define logic_deck
+	mkdir -p $(2)
+	{ echo "$(3)"; \
+	  echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"; \
+	  for f in $(LOGIC_CONTINUOUS); do echo ".include $(LOGIC_MODELS)/continuous/$$f.spice"; done; \
+	  for f in $(LOGIC_CORNER); do echo ".include $(LOGIC_MODELS)/$$f"; done; \
+	  echo ".temp 27"; \
+	  echo ".param vdd=1.8 vref=0.9"; \
+	  echo ".include $(LOGIC_KIT)/spice/sky130_fd_sc_hd.spice"; \
+	  tail -n +2 $(1) | sed 's|\$$ROOT|$(CURDIR)|g'; } > $(2)/run.sp
+	cd $(2) && ngspice -b run.sp > run.log 2>&1
+	grep -E '^[a-z_]+ += ' $(2)/run.log
+endef
+
+cosim-check: cosim
+	$(call logic_deck,bench/cosim_check.sp,$(LOGIC_BUILD)/cosim_check,cosim check run)
+	grep -Eq '^word_error += 0\.0+e\+00$$' $(LOGIC_BUILD)/cosim_check/run.log
+
+netlist-check: cosim decimator-netlist
+	$(call logic_deck,flow/netlist_check.sp,$(LOGIC_BUILD)/netlist_check,netlist check run)
+	grep -Eq '^mismatches += 0\.0+e\+00$$' $(LOGIC_BUILD)/netlist_check/run.log
+
+$(LOGIC_BUILD):
+	mkdir -p $@

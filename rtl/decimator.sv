@@ -1,0 +1,93 @@
+// ----------------------------------------------------------------------------
+// decimator.sv    second-order counting decimator with reset sequencing
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module decimator (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        START,
+    input  logic        BIT,
+    output logic [15:0] D,
+    output logic        DONE,
+    output logic        RSTINT
+);
+
+    localparam int HOLDOFF_CYCLES   = 64;
+    localparam int RESET_CYCLES     = 2;
+    localparam int INTEGRATE_CYCLES = 256;
+
+    logic        holdoff;
+    logic        resetting;
+    logic        integrating;
+    logic [7:0]  count;
+    logic [8:0]  acc1;
+    logic [15:0] acc2;
+    logic [8:0]  acc1_next;
+
+    // RSTINT is low only in the 256 integrating cycles, so the integrators
+    // also stay reset in the hold-off and while idle.
+    assign RSTINT    = ~integrating;
+    assign acc1_next = acc1 + BIT;
+
+    // Sequencing
+    // DONE rises only when a word is loaded into D. A START accepted from idle
+    // clears DONE at that edge. With START held high, the next conversion is
+    // accepted on the loading edge, and DONE then stays high through its two
+    // reset cycles and falls as integration begins. Every word thus gives one
+    // rising DONE edge, and START during a conversion or the hold-off is ignored.
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            holdoff     <= 1'b1;
+            resetting   <= 1'b0;
+            integrating <= 1'b0;
+            count       <= '0;
+            D           <= '0;
+            DONE        <= 1'b0;
+        end else if (holdoff) begin
+            count <= count + 1'b1;
+            if (count == HOLDOFF_CYCLES - 1) begin
+                holdoff <= 1'b0;
+                count   <= '0;
+            end
+        end else if (resetting) begin
+            count <= count + 1'b1;
+            if (count == RESET_CYCLES - 1) begin
+                resetting   <= 1'b0;
+                integrating <= 1'b1;
+                count       <= '0;
+                DONE        <= 1'b0;
+            end
+        end else if (integrating) begin
+            count <= count + 1'b1;
+            if (count == INTEGRATE_CYCLES - 1) begin
+                integrating <= 1'b0;
+                resetting   <= START;
+                D           <= acc2;
+                DONE        <= 1'b1;
+            end
+        end else if (START) begin
+            resetting <= 1'b1;
+            DONE      <= 1'b0;
+        end
+    end
+
+    // Accumulators
+    // The comparator is strobed just after the rising edge, so BIT is taken on
+    // the falling edge and each decision counts in its own cycle. acc2 adds the
+    // updated acc1 plus BIT, which gives decision k the weight 257 - k.
+    always_ff @(negedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            acc1 <= '0;
+            acc2 <= '0;
+        end else if (!integrating) begin
+            acc1 <= '0;
+            acc2 <= '0;
+        end else begin
+            acc1 <= acc1_next;
+            acc2 <= acc2 + acc1_next + BIT;
+        end
+    end
+
+endmodule

@@ -1,0 +1,12 @@
+* ----------------------------------------------------------------------------
+* integrator2.spice    second integrator, sampler2 around ota2
+* ----------------------------------------------------------------------------
+
+.subckt integrator2 VDD VSS INP INN VREF OUTP OUTN BIT BITB P1 P1B P1D P1DB P2 P2B P2D P2DB
++ RST RSTB IBIAS
+
+xsampler VDD VSS INP INN VREF sump sumn OUTP OUTN BIT BITB P1 P1B P1D P1DB P2 P2B P2D P2DB
++        RST RSTB sampler2
+xota     VDD VSS sump sumn OUTP OUTN VREF IBIAS P1 P1B P2 P2B ota2
+
+.ends integrator2

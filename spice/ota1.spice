@@ -1,0 +1,118 @@
+* ----------------------------------------------------------------------------
+* ota1.spice    first integrator two-stage fully differential OTA
+* ----------------------------------------------------------------------------
+
+.subckt ota1 VDD VSS INP INN OUTP OUTN VCM IBIAS P1 P1B P2 P2B
+
+* ----------------------------------------------------------------------------
+* Bias mirrors
+* ----------------------------------------------------------------------------
+
+* reference diode, 0.13 uA from the bias cell, LVT for headroom at 1.46 V
+xmref   IBIAS IBIAS VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcopy  vbn   IBIAS VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NMOS unit of every sink
+xmunit  vbn   vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* Input stage
+* ----------------------------------------------------------------------------
+
+* tail, 6 units for 0.8 uA
+xmtail  tail  vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* L=8 for gain, moderate inversion keeps gm below half the follower's
+xminp   d1p   INP   tail  VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xminn   d1n   INN   tail  VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* cross-coupled diode loads: low impedance for common mode only
+xmldpp  d1p   d1p   VDD   VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmldpn  d1p   d1n   VDD   VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmldnn  d1n   d1n   VDD   VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmldnp  d1n   d1p   VDD   VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ----------------------------------------------------------------------------
+* Output stage
+* ----------------------------------------------------------------------------
+
+* L=0.5 keeps the gate small against Cc, about 3.2 uA for the output pole
+xmoutp  OUTP  d1p   VDD   VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmoutn  OUTN  d1n   VDD   VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* sinks, short L keeps the feedback node light against the sense capacitors
+xmsnkp  OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkn  OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* Buffered Miller compensation
+* ----------------------------------------------------------------------------
+
+* native follower keeps Vgs near zero at the 0.525 V output
+xmfolp  VDD   OUTP  folp  VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfoln  VDD   OUTN  foln  VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* idle sink, 4 units for 0.5 uA, alone sets the phase margin
+xmidlp  folp  vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmidln  foln  vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.34 pF for 3 MHz with gm near 6 uS
+xccp    folp  d1p   sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
+xccn    foln  d1n   sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
+
+* ----------------------------------------------------------------------------
+* Clocked burst bias
+* ----------------------------------------------------------------------------
+
+* Each rising phase edge lifts its burst gate by 0.4 VDD, which
+* then decays through the resistor. A falling edge only drives the gate below
+* VSS, so the idle sinks never lose current.
+xchp1   P1    gb1   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv1   gb1   VSS   sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xrhp1   gb1   VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=540
+xchp2   P2    gb2   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdv2   gb2   VSS   sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xrhp2   gb2   VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=540
+
+* LVT so the burst still turns on at ss and 1.62 V
+xmbp1   folp  gb1   VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbp2   folp  gb2   VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn1   foln  gb1   VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn2   foln  gb2   VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* Switched-capacitor common-mode feedback
+* ----------------------------------------------------------------------------
+
+* sense capacitors
+xcsnp   OUTP  cmfb  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsnn   OUTN  cmfb  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* refresh capacitors, charged to VCM - vbn in P1 and shared in P2
+xcrfp   rtp   rbp   sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xcrfn   rtn   rbn   sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+
+xsw1a   rbp   VCM   P1 P1B VDD VSS ota1_gate
+xsw1b   rtp   vbn   P1 P1B VDD VSS ota1_gate
+xsw1c   rbn   VCM   P1 P1B VDD VSS ota1_gate
+xsw1d   rtn   vbn   P1 P1B VDD VSS ota1_gate
+xsw2a   rbp   OUTP  P2 P2B VDD VSS ota1_gate
+xsw2b   rtp   cmfb  P2 P2B VDD VSS ota1_gate
+xsw2c   rbn   OUTN  P2 P2B VDD VSS ota1_gate
+xsw2d   rtn   cmfb  P2 P2B VDD VSS ota1_gate
+
+* ----------------------------------------------------------------------------
+* Wire loads (estimates until drawn)
+* ----------------------------------------------------------------------------
+
+cwd1p   d1p   VSS   10f
+cwd1n   d1n   VSS   10f
+cwoutp  OUTP  VSS   20f
+cwoutn  OUTN  VSS   20f
+cwfolp  folp  VSS   10f
+cwfoln  foln  VSS   10f
+cwcmfb  cmfb  VSS   10f
+cwtail  tail  VSS   5f
+
+.ends ota1
+
+* transmission gate of the common-mode feedback
+.subckt ota1_gate A B CK CKB VDD VSS
+xmn     A CK  B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp     A CKB B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends ota1_gate

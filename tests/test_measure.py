@@ -1,0 +1,231 @@
+# ---------------------------------------------------------------------------
+# test_measure.py    known-answer tests of the bench measurements
+# ---------------------------------------------------------------------------
+
+import numpy
+import pytest
+
+from model import measure, transfer
+
+PERIOD = 1 / transfer.CLOCK_HZ
+VDD = 1.8
+
+
+# ---------------------------------------------------------------------------
+# Synthetic waveforms
+# ---------------------------------------------------------------------------
+
+def square(time, period, edge=5e-9):
+    """CLK high in the first half of each period, with linear edges."""
+    phase = numpy.mod(time, period)
+    rise = numpy.clip(phase / edge, 0, 1)
+    fall = numpy.clip((phase - period / 2) / edge, 0, 1)
+    return VDD * (rise - fall)
+
+
+def conversion_waves(bits, word=None, ivdd=-5e-6, ivref=-0.3e-6, lead=4):
+    """One conversion: RSTINT high for two cycles from cycle lead, then 256 cycles of BIT.
+
+    BIT changes 20 ns after each rising edge, as the comparator does, so only a
+    falling-edge sample sees the decision of its own cycle.
+    """
+    cycles = lead + transfer.RESET_CYCLES + transfer.CYCLES + 2
+    time = numpy.unique(numpy.concatenate([
+        numpy.linspace(0, cycles * PERIOD, cycles * 60),
+        numpy.arange(cycles) * PERIOD + 20e-9,
+        numpy.arange(cycles) * PERIOD + 21e-9,
+    ]))
+    cycle = numpy.floor(time / PERIOD).astype(int)
+    late = numpy.mod(time, PERIOD) >= 20e-9
+    first = lead + transfer.RESET_CYCLES
+    index = numpy.where(late, cycle - first, cycle - first - 1)
+    valid = (index >= 0) & (index < transfer.CYCLES)
+    bit = numpy.where(valid, VDD * numpy.array(bits)[numpy.clip(index, 0, transfer.CYCLES - 1)], 0.0)
+    rstint = numpy.where((cycle >= lead) & (cycle < first), VDD, 0.0)
+    end = first + transfer.CYCLES
+    done = numpy.where(cycle >= end, VDD, 0.0)
+    value = transfer.decimate(bits) if word is None else word
+    return {
+        "time": time,
+        "clk": square(time, PERIOD),
+        "bit": bit,
+        "rstint": rstint,
+        "done": done,
+        "word": numpy.where(cycle >= end, float(value), 0.0),
+        "ivdd": numpy.full_like(time, ivdd),
+        "ivref": numpy.full_like(time, ivref),
+    }
+
+
+def write_table(path, table):
+    names = list(table)
+    rows = numpy.column_stack([table[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def word_for(volts):
+    return round((volts / transfer.VREF * transfer.S_SPAN + transfer.S_MAX) / 2)
+
+
+# ---------------------------------------------------------------------------
+# Transfer
+# ---------------------------------------------------------------------------
+
+def test_one_hot_and_full_words():
+    assert transfer.decimate([1] + [0] * 255) == 257
+    assert transfer.decimate([0] * 255 + [1]) == 2
+    assert transfer.decimate([1] * 256) == 33152
+    assert transfer.decimate([0] * 256) == 0
+
+
+def test_decimate_refuses_bad_streams():
+    with pytest.raises(ValueError):
+        transfer.decimate([1] * 255)
+    with pytest.raises(ValueError):
+        transfer.decimate([2] + [0] * 255)
+
+
+def test_word_to_volts_and_codes():
+    assert transfer.word_to_volts(16576) == pytest.approx(0.0)
+    assert transfer.word_to_volts(33152) == pytest.approx(0.9 * 33152 / 32640)
+    assert transfer.volts_to_code(0.0) == 2048
+    assert transfer.volts_to_code(0.6) == 2048 + round(0.6 / transfer.LSB)
+    assert transfer.volts_to_code(-0.6) == 2048 - round(0.6 / transfer.LSB)
+    assert transfer.volts_to_code(5.0) == 4095
+    assert transfer.volts_to_code(-5.0) == 0
+
+
+# ---------------------------------------------------------------------------
+# Static figures
+# ---------------------------------------------------------------------------
+
+def test_ideal_transfer_has_no_error():
+    inputs = [-0.6, 0.0, 0.6]
+    figures = measure.static_figures(inputs, [word_for(u) for u in inputs])
+    assert abs(figures["offset_mv"]) < 0.06
+    assert figures["gain_error_pct"] < 0.01
+    assert figures["inl_lsb"] < 0.3
+    assert figures["error_lsb"] == [0, 0, 0]
+
+
+def test_gain_offset_and_sign():
+    inputs = [-0.6, 0.0, 0.6]
+    figures = measure.static_figures(inputs, [word_for(1.01 * u - 0.002) for u in inputs])
+    assert figures["offset_mv"] == pytest.approx(-2.0, abs=0.06)
+    assert figures["gain_error_pct"] == pytest.approx(1.0, abs=0.01)
+    assert figures["inl_lsb"] < 0.3
+    assert figures["error_lsb"][1] == pytest.approx(0.002 / transfer.LSB, abs=1)
+    assert figures["error_lsb"][2] == pytest.approx((0.006 - 0.002) / transfer.LSB, abs=1)
+
+
+def test_midpoint_bow():
+    inputs = [-0.6, 0.0, 0.6]
+    bowed = [word_for(-0.6), word_for(3 * transfer.LSB), word_for(0.6)]
+    figures = measure.static_figures(inputs, bowed)
+    assert figures["inl_lsb"] == pytest.approx(3.0, abs=0.2)
+    assert figures["offset_mv"] == pytest.approx(3 * transfer.LSB * 1e3, abs=0.06)
+
+
+def test_worst_midpoint_in_both_orders():
+    inputs = [-0.6, -0.3, 0.0, 0.3, 0.6]
+    bows = {-0.3: 1.0, 0.3: -2.5}
+    read = [word_for(u + bows.get(u, 0.0) * transfer.LSB) for u in inputs]
+    forward = measure.static_figures(inputs, read)
+    backward = measure.static_figures(inputs[::-1], read[::-1])
+    assert forward["inl_lsb"] == pytest.approx(2.5, abs=0.2)
+    assert backward["inl_lsb"] == pytest.approx(forward["inl_lsb"])
+    bows = {-0.3: -2.5, 0.3: 1.0}
+    read = [word_for(u + bows.get(u, 0.0) * transfer.LSB) for u in inputs]
+    assert measure.static_figures(inputs, read)["inl_lsb"] == pytest.approx(2.5, abs=0.2)
+
+
+def test_static_figures_refuse_missing_points():
+    with pytest.raises(measure.MeasureError):
+        measure.static_figures([-0.6, 0.0, 0.6], [1, 2])
+    with pytest.raises(measure.MeasureError):
+        measure.static_figures([-0.6, 0.3, 0.6], [1, 2, 3])
+
+
+# ---------------------------------------------------------------------------
+# Conversion waveforms
+# ---------------------------------------------------------------------------
+
+def test_bitstream_word_samples_falling_edges():
+    generator = numpy.random.default_rng(7)
+    bits = list(generator.integers(0, 2, transfer.CYCLES))
+    table = conversion_waves(bits)
+    done, read = measure.words(table, VDD / 2)
+    assert read == [transfer.decimate(bits)]
+    assert measure.bitstream_word(table, VDD / 2, done[0]) == transfer.decimate(bits)
+    late = bits[1:] + [0]
+    assert transfer.decimate(late) != transfer.decimate(bits)
+
+
+def test_one_hot_streams_through_waveforms():
+    for bits, expected in (([1] + [0] * 255, 257), ([0] * 255 + [1], 2)):
+        table = conversion_waves(bits)
+        done, _ = measure.words(table, VDD / 2)
+        assert measure.bitstream_word(table, VDD / 2, done[0]) == expected
+
+
+def test_word_error_is_seen(tmp_path, capsys):
+    bits = [1, 0] * 128
+    write_table(tmp_path / "waves.txt", conversion_waves(bits, word=transfer.decimate(bits) + 3))
+    assert measure.main(["conversion", "--vdd", "1.8", "--file", str(tmp_path / "waves.txt")]) == 0
+    out = capsys.readouterr().out
+    assert "word_error = 3" in out
+
+
+def test_supply_power():
+    table = conversion_waves([0] * 256, ivdd=-5e-6, ivref=-0.3e-6)
+    power = measure.supply_power(table, 1.8, 0.9, 1e-4, 5e-4)
+    assert power == pytest.approx(5e-6 * 1.8 + 0.3e-6 * 0.9, rel=1e-6)
+
+
+def test_conversion_command(tmp_path, capsys):
+    bits = [1, 0] * 128
+    write_table(tmp_path / "waves.txt", conversion_waves(bits, ivdd=-6e-6, ivref=-1e-6))
+    assert measure.main(["conversion", "--vdd", "1.8", "--input", "0.0",
+                         "--file", str(tmp_path / "waves.txt")]) == 0
+    out = capsys.readouterr().out
+    assert "word_error = 0" in out
+    assert f"power_uw = {6 * 1.8 + 0.9:.6g}" in out
+
+
+# ---------------------------------------------------------------------------
+# Bad input
+# ---------------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path):
+    assert measure.main(["dc_transfer", "--vdd", "1.8", "--file", str(tmp_path / "none.txt")]) == 1
+
+
+def test_garbled_file_fails(tmp_path):
+    bits = [1, 0] * 128
+    write_table(tmp_path / "waves.txt", conversion_waves(bits))
+    lines = (tmp_path / "waves.txt").read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    (tmp_path / "waves.txt").write_text("\n".join(lines))
+    assert measure.main(["conversion", "--vdd", "1.8", "--file", str(tmp_path / "waves.txt")]) == 1
+    lines[100] = "1.0 2.0"
+    (tmp_path / "waves.txt").write_text("\n".join(lines))
+    assert measure.main(["conversion", "--vdd", "1.8", "--file", str(tmp_path / "waves.txt")]) == 1
+
+
+def test_missing_column_fails(tmp_path):
+    table = conversion_waves([1, 0] * 128)
+    del table["bit"]
+    write_table(tmp_path / "waves.txt", table)
+    assert measure.main(["conversion", "--vdd", "1.8", "--file", str(tmp_path / "waves.txt")]) == 1
+
+
+def test_no_supply_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert measure.main(["offset", "--file", str(tmp_path / "waves.txt")]) == 2
+
+
+def test_wrong_word_count_fails(tmp_path):
+    table = conversion_waves([1, 0] * 128)
+    write_table(tmp_path / "waves.txt", table)
+    assert measure.main(["dc_transfer", "--vdd", "1.8", "--file", str(tmp_path / "waves.txt")]) == 1
