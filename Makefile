@@ -12,6 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: decimator-netlist cosim
 
 include mk/logic.mk
+-include mk/flow.mk
 
 # ---------------------------------------------------------------------------
 # Set-up

@@ -65,7 +65,88 @@ are schematic simulations unless a note says otherwise.
      - The capacitive divider lifts the burst gate by 0.4 of VDD. Now 1.2 uA peak.
      - settling, slow_cold
 
-3. Loop and benches
+3. Samplers and comparator
+==========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Run
+   * - The comparator gave BIT = 1 even at -10 mV
+     - At ngspice's default reltol of 1e-3 the convergence band on the regeneration nodes is about
+       1.8 mV, larger than the signal.
+     - The comparator bench runs at reltol = 1e-5. The loop benches rely on the phase latch below.
+     - comparator, tt
+   * - The comparator then held its previous state for +-1 mV
+     - The first NAND set-reset latch loaded the two regeneration nodes unequally, depending on its
+       state.
+     - Matched inverters drive a NOR set-reset latch. It now resolves 50 uV at tt and 200 uV at
+       slow_cold.
+     - comparator, tt and slow_cold
+   * - Integrator steps 100% off after a four-cycle reset
+     - The switched-capacitor common-mode feedback of ota1 converges by about 0.92 a cycle, and the
+       outputs collapsed when the reset was released early.
+     - The sampler bench holds reset for 12 cycles. In the ADC the 64-cycle hold-off covers it.
+     - sampler, tt
+   * - x1' started 72 mV from zero after reset at slow_cold
+     - The OTA offset times its gain fought minimum-width output reset switches.
+     - Output reset switches widened to W = 8 um in sampler1 and 4 um in sampler2. The first state is
+       now 8.3 mV at slow_cold and 0.7 mV at tt.
+     - sampler, slow_cold
+   * - Integral nonlinearity of 34 LSB and a code error of 51 LSB at +0.6 V
+     - About once in 40 cycles the comparator resolved after CLK fell, so BIT changed in P2. The
+       decimator had counted the old decision while the DAC used the new one, which moves the word by
+       the weight of that cycle (11 mV for an early cycle). The late decisions were seen at x2' near
+       zero and at reltol 1e-3.
+     - A latch transparent while the strobe is high holds BIT through P2, so the DAC and the count
+       always use the same decision. Three 100-cycle runs then showed no inconsistent cycle.
+     - dc_transfer, tt; integrator-step runs of 48 and 100 cycles at 0, +0.3 and -0.6 V
+
+4. Decimator and clocks
+=======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Run
+   * - b[0] alone gave 256 instead of 257
+     - The recurrence acc2 <= acc2 + acc1 + BIT with the old acc1 gives decision k the weight 256 - k.
+     - acc2 adds the updated acc1 plus BIT, which gives the weight 257 - k of the transfer.
+     - Icarus testbench
+   * - 2784 false unknown outputs in one run
+     - Icarus 13 returned 1 from $isunknown for a fully known vector.
+     - The testbench checks unknowns by a reduction XOR compared with 1'bx.
+     - Icarus testbench
+   * - Isolation and probe cells in the netlist
+     - abc mapped the kit's lpflow cells.
+     - They are excluded with -dont_use.
+     - synthesis
+   * - Cells without pin directions in the netlist writer
+     - Yosys read the RTL before the Liberty file.
+     - read_liberty -lib comes first.
+     - synthesis
+   * - Wrong words in the netlist check
+     - ngspice reads > in a control-section let as output redirection.
+     - The comparisons use gt and ne.
+     - netlist check
+   * - 15.2 ns of non-overlap at tt
+     - The poly resistors of the delay were short.
+     - Lengthened to l = 215 um, which gives 17.5 ns.
+     - clockgen, tt
+   * - The integrator's end value caught a 0.2 to 0.75 mV kick
+     - P2B rises one gate ahead of P2 in clockgen, so the PMOS switches open first.
+     - The settling bench reads the end value 5 ns before P2 falls and prints the kick as a comment.
+     - settling, tt
+
+5. Loop and benches
 ===================
 
 .. list-table::

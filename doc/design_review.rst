@@ -9,7 +9,7 @@ The architecture plan was reviewed before any design work by reviewers who had n
 concrete cases through the plan at the typical corner, at the limits and mode changes, and against its
 budgets, and reported only faults that they could show with a failing case. The plan was then fixed. A
 second reading of the plan and the specification added case R1, which nothing had simulated when it was
-found. Every later change of the architecture is reviewed in the same way.
+found, and the first logic and loop runs found R2 and R3. Every later change of the architecture is reviewed in the same way.
 
 2. Findings
 ===========
@@ -59,7 +59,7 @@ that covers it. A finding whose test is not built yet is on the pending list (si
        that edge counts each decision one cycle late, which moves the word at 0 V by up to 21 LSB and
        stays inside the conversion and offset limits. A non-blocking acc2 <= acc2 + acc1 does the same.
      - high
-     - BIT is registered on the falling CLK edge, and acc2 <= acc2 + acc1 + BIT.
+     - BIT is registered on the falling CLK edge, and acc2 adds the updated acc1 plus BIT (see R2).
      - The Icarus testbench changes BIT 20 ns after each rising edge and checks one-hot streams
        (b[0] gives 257, b[255] gives 2) and all ones (33152). The conversion bench prints word_error, the
        word against the decimation of its own BIT waveform (row conversion_typical).
@@ -99,6 +99,23 @@ that covers it. A finding whose test is not built yet is on the pending list (si
        then falls, so every word gives exactly one rising edge.
      - Icarus testbench cases for a single conversion after idle and for START held high, each checking
        the DONE sequence and one rising edge per word.
+   * - R2
+     - The recurrence of the plan, acc1 <= acc1 + BIT and acc2 <= acc2 + acc1 + BIT with the old acc1,
+       gives decision k the weight 256 - k. b[0] alone then reads 256 instead of 257 and all ones
+       32896 instead of 33152. Found when the Icarus testbench first ran.
+     - high
+     - acc2 adds the updated acc1 plus BIT, which gives every decision the weight 257 - k of the
+       transfer equation.
+     - Icarus testbench one-hot and all-ones cases (row logic_bench).
+   * - R3
+     - A comparator decision that resolves after CLK falls changes BIT in P2. The decimator has then
+       counted the old decision while the DAC applies the new one, and the word moves by the weight of
+       that cycle. The first dc_transfer run at tt read 34 LSB of nonlinearity and a code error of
+       51 LSB at +0.6 V from such cycles.
+     - high
+     - The comparator ends in a latch that is transparent only while the strobe is high, so BIT is
+       frozen through P2 and the DAC and the count use one decision.
+     - dc_transfer rows inl, conversion and offset at every corner, and conversion.word_error.
 
 One point raised in the review was found not to be a fault. A bench that prints a figure for two phases or
 two ramps is judged on both values, so the worse one is never lost.
