@@ -41,8 +41,17 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-conversion: all
-	$(SIGNOFF) sim signoff/adc.toml conversion --corner tt
+# The whole ADC with the decimator as kit transistors runs for hours, longer
+# than CI allows, so its bench lives in a configuration written here.
+build/conversion/conversion.toml: signoff/adc.toml Makefile
+	mkdir -p $(@D)
+	printf '%s\n' '# written by the Makefile: the conversion bench on top of signoff/adc.toml' \
+	  'include = "signoff/adc.toml"' '' '[[bench]]' 'name    = "conversion"' \
+	  'deck    = "bench/conversion.sp"' \
+	  'post    = "python3 -m model.measure conversion --input=0.3"' 'minutes = 300' > $@
+
+conversion: all build/conversion/conversion.toml
+	$(SIGNOFF) sim build/conversion/conversion.toml conversion --corner tt --out build/conversion/run
 
 clean:
 	rm -rf build

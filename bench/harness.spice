@@ -20,6 +20,16 @@ RREF  vref_s vref 1k
 VCLK  clk_s  0  pulse(0 {vdd} {tclk / 2} {tedge} {tedge} {tclk / 2 - tedge} {tclk})
 RCLK  clk_s  clk 1k
 
+* timepoints across the strobe
+* After the clock corner ngspice can step over the comparator's regeneration
+* in one step of about 6 ns and settle on the wrong side. This flat source puts
+* a corner every 1 ns from 8 to 32 ns after each rising CLK edge, which spans
+* the strobe at every corner.
+VSTEP tstep 0 pwl(0 0 1938n 0 1946n 0 1947n 0 1948n 0 1949n 0 1950n 0 1951n 0 1952n 0 1953n 0
++ 1954n 0 1955n 0 1956n 0 1957n 0 1958n 0 1959n 0 1960n 0 1961n 0 1962n 0 1963n 0 1964n 0 1965n 0
++ 1966n 0 1967n 0 1968n 0 1969n 0 1970n 0 5814n 0) r=1938n
+RSTEP tstep 0 1meg
+
 * reset, asserted after time 0 so that the logic sees an edge
 VRSTN rst_n_s 0 pwl(0 {vdd} 0.3u {vdd} {0.3u + tedge} 0 1.5u 0 {1.5u + tedge} {vdd})
 RRSTN rst_n_s rst_n 1k

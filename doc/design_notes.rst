@@ -162,3 +162,20 @@ are schematic simulations unless a note says otherwise.
        co-simulated decimator tightened every step of the analog core.
      - The co-simulation decks set xtrtol=7, which gives 165 timepoints a cycle and 9.3 ms a timepoint.
      - dc_transfer, tt, 0.08 ms sections run side by side
+   * - dc_transfer at slow_cold read an offset of 79 mV and a code error of 241 LSB, and tt read 120 LSB
+       at +0.6 V
+     - After the clock corner ngspice stepped across the strobe and the comparator's regeneration in
+       one step of about 6 ns, and Newton settled on the wrong latch state. Seven of 35 decisions at
+       slow_cold were wrong, some at 0.33 V of input, and the wrong decisions drove both integrators
+       beyond their swing. The same comparator alone decided every case right.
+     - The bench harness has a flat source with a corner every 1 ns from 8 to 32 ns after each rising
+       CLK edge, which spans the strobe at every corner. The same 35 cycles then had no wrong
+       decision, with 1.8 times the timepoints. Gear integration alone left two wrong decisions.
+     - integrator-step run of 44 cycles at 0 V, slow_cold
+   * - The conversion bench did not finish in CI's time
+     - The 2,532 transistors of the decimator are evaluated at every timepoint that the analog core
+       needs. A ten-cycle section took 378 s with Sparse and 346 s with KLU, about 150 s of it set-up,
+       and the decimator alone took 85 to 121 ms a timepoint. A whole conversion at tt was stopped
+       unfinished after 54 minutes of CPU.
+     - The bench runs outside CI by ``make conversion``, and its rows stay on the pending list.
+     - conversion, tt

@@ -32,7 +32,65 @@ decays to an idle current that alone keeps the OTA stable.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is a schematic simulation with junction areas and estimated wire loads, run by
+`signoff sim signoff/adc.toml BENCH --corner CORNER` on the commit that this README belongs to, unless the
+row says otherwise. No figure comes from a model or an extracted layout yet. The limits are the
+specification's, and signoff/pending lists each row that is not met or not built.
+
+The block rows are given in the following table.
+
+| Row | Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| ota1_gain | ota1_loop.gain_db | at least 80 dB | 83.9 | 83.2 | 83.8 |
+| ota1_phase_margin | ota1_loop.pm_deg, P1 and P2 | at least 50 deg | 77.5, 66.3 | 76.9, 64.8 | 77.7, 67.8 |
+| (recorded) | ota1_loop.pm_swing_deg, top and bottom of the swing | | 66.0, 66.0 | 64.4, 64.4 | 67.6, 67.6 |
+| (recorded) | ota1_loop.gbw_mhz, P1 and P2 | | 3.85, 3.29 | 2.94, 2.45 | 5.07, 4.45 |
+| ota2_phase_margin | ota2_loop.pm_deg, P1 and P2 | at least 50 deg | 84.2, 58.3 | 83.1, 56.1 | 85.4, 61.2 |
+| (recorded) | ota2_loop.pm_swing_deg | | 58.1, 58.1 | 55.7, 55.7 | 61.0, 61.0 |
+| settling | settling.settle_us, 0.8 V step and 1.575 V packet | at most 1.5 us | 0.819, 0.645 | 1.045, 1.146 | 0.565, 0.439 |
+| bias_startup | startup.start_us, 1 us and 1 ms ramps | at most 20 us | 1.32, 0 | 2.14, 0 | 0.89, 0 |
+
+A start_us of 0 means that the reference current was already within 5% of its final value when the
+supply passed 90%. The settling row is specified on the extracted first integrator, which is not drawn
+yet, so the figures above hold the schematic to it.
+
+The converter rows come from the dc_transfer bench (the modulator as transistors with the decimator RTL
+co-simulated) and the offset bench (ten fixed-seed mismatch samples at tt).
+
+Their figures are given, with the run that made them, in the section on the sign-off run below.
+
+The logic rows are met. `signoff sim signoff/adc.toml logic` runs the Icarus testbench of the decimator
+(15 words, failures = 0, unknown_outputs = 0), and `signoff sim signoff/adc.toml flow` runs the stock
+OpenROAD flow on sky130hd (0 routing violations, worst slack 0.868 ns at the slow corner and 0.242 ns at
+the fast corner, both hold-limited, with a 5% derate). The decimator has 206 cells and 2,532 transistors
+in 2,247 um2 of cells, and the routed block is 90 um by 90 um at 49% utilization.
+
+The currents below were measured in the settling bench, which holds both integrators, the bias cell and
+the clock generator.
+
+| Block | tt (uA) | slow_cold (uA) | fast_hot (uA) | Budget at tt (uA) |
+|---|---|---|---|---|
+| ota1 | 8.64 | 6.08 | 12.94 | 4.9 |
+| ota2 | 2.25 | 1.58 | 3.50 | 2.5 |
+| bias | 0.69 | 0.49 | 0.96 | 0.6 |
+| clockgen | 0.66 | 0.60 | 0.95 | 1.5 |
+| comparator (comparator bench) | 0.048 | 0.037 | 0.22 | 0.1 |
+
+## Run time
+
+The whole ADC with the decimator as its 2,532 kit transistors (bench conversion, rows conversion_typical
+and power) does not fit in CI. ngspice evaluates every decimator transistor at each of the 160 to 300
+timepoints a cycle that the analog core needs. A ten-cycle section took 378 s with the Sparse solver and
+346 s with KLU, of which about 150 s is set-up, the decimator alone took 85 to 121 ms a timepoint, and a
+whole conversion at tt was stopped unfinished after 54 minutes of CPU. `make conversion` runs the bench
+outside CI, and both rows stay on the pending list until it has been run and recorded.
+
+The first dc_transfer run at tt, three conversions or 850 cycles, took 138,756 timepoints (163 a cycle)
+and 42 minutes on one core, 18 ms a timepoint on a loaded machine. The co-simulated decimator makes
+ngspice lower trtol to 1, which gave 411 timepoints a cycle, so the co-simulation decks set xtrtol back
+to 7. The flat timing source of the bench harness then adds about 80% more timepoints.
+
+
 
 ## Use
 
