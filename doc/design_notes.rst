@@ -179,3 +179,9 @@ are schematic simulations unless a note says otherwise.
        unfinished after 54 minutes of CPU.
      - The bench runs outside CI by ``make conversion``, and its rows stay on the pending list.
      - conversion, tt
+   * - Two offset samples gave no figure
+     - wrdata prints ten digits, so two timepoints at a breakpoint of the timing source printed equal,
+       and the measurement refused a time column that did not strictly increase.
+     - The measurement merges equal times and refuses only time that runs backwards, with a test for
+       both.
+     - offset, tt, samples 6 and 10

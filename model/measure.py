@@ -52,10 +52,14 @@ def read_table(path):
     data = numpy.array(rows)
     if not numpy.all(numpy.isfinite(data)):
         raise MeasureError(f"{path} holds a value that is not finite")
-    table = {name: data[:, index] for index, name in enumerate(names)}
-    if numpy.any(numpy.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return table
+    step = numpy.diff(data[:, 0])
+    if numpy.any(step < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+
+    # wrdata prints ten digits, so two timepoints at a breakpoint can print
+    # equal; the later one is kept
+    data = data[numpy.append(step > 0, True)]
+    return {name: data[:, index] for index, name in enumerate(names)}
 
 
 def column(table, name):

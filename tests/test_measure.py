@@ -213,6 +213,21 @@ def test_garbled_file_fails(tmp_path):
     assert measure.main(["conversion", "--vdd", "1.8", "--file", str(tmp_path / "waves.txt")]) == 1
 
 
+def test_repeated_time_is_merged_and_backward_time_fails(tmp_path):
+    bits = [1, 0] * 128
+    write_table(tmp_path / "waves.txt", conversion_waves(bits))
+    lines = (tmp_path / "waves.txt").read_text().splitlines()
+    repeated = lines[:101] + [lines[100]] + lines[101:]
+    (tmp_path / "waves.txt").write_text("\n".join(repeated))
+    table = measure.read_table(tmp_path / "waves.txt")
+    assert len(table["time"]) == len(lines) - 1
+    assert measure.main(["conversion", "--vdd", "1.8", "--file", str(tmp_path / "waves.txt")]) == 0
+    backward = lines[:100] + [lines[101], lines[100]] + lines[102:]
+    (tmp_path / "waves.txt").write_text("\n".join(backward))
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "waves.txt")
+
+
 def test_missing_column_fails(tmp_path):
     table = conversion_waves([1, 0] * 128)
     del table["bit"]

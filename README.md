@@ -92,6 +92,30 @@ to 7. The flat timing source of the bench harness then adds about 80% more timep
 
 
 
+## Sign-off run
+
+The figures below come from `signoff run signoff/adc.toml` in a clean clone (the CI script), on the
+schematics, on 23 December 2026. dc_transfer converts -0.6, 0 and +0.6 V with the modulator as
+transistors and the decimator RTL co-simulated, and offset converts 0 V for ten fixed-seed mismatch
+samples at tt.
+
+| Row | Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| conversion | dc_transfer.error_lsb at -0.6, 0, +0.6 V | at most 65 LSB | 0, 0, 0 | 1, 0, 60 | 0, 0, 0 |
+| inl | dc_transfer.inl_lsb | at most 4 LSB | 0 | 29.0 (missed) | 0.25 |
+| gain_error | dc_transfer.gain_error_pct | at most 2 %FS | 0.009 | 1.66 | 0.032 |
+| offset | dc_transfer.offset_mv | within 8 mV | 0 | 0.055 | 0 |
+| (recorded) | dc_transfer.sum_cm_v, integrator 1 and 2 | | 0.923, 0.887 | 0.917, 0.884 | 0.931, 0.891 |
+| offset_mismatch | offset.offset_mv, ten samples | within 8 mV | -5.18 to +11.86 (missed, sample 6) | | |
+
+The words at tt are 5697, 16576 and 27455, against 5698, 16576 and 27456 for the ideal loop, so the
+residue alone separates them. At slow_cold the +0.6 V word reads 27811, 19.6 mV high, which is the one
+open nonlinearity. The offset samples read 0.55, 1.38, -3.14, 0.55, -5.18, 11.86, 2.92, -0.11, -1.93
+and -2.15 mV.
+
+That run took 2,859 s of wall time on 8 cores. Its longest bench, dc_transfer at slow_cold, took 47.5
+minutes on one core for 237,432 timepoints (279 a cycle, 12 ms a timepoint).
+
 ## Use
 
 `signoff` is a tool that this project needs: it runs the benches at the corners and holds every figure
