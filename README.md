@@ -33,8 +33,7 @@ decays to an idle current that alone keeps the OTA stable.
 ## Results
 
 Every figure below is a schematic simulation with junction areas and estimated wire loads, run by
-`signoff sim signoff/adc.toml BENCH --corner CORNER` on the commit that this README belongs to, unless the
-row says otherwise. No figure comes from a model or an extracted layout yet. The limits are the
+`signoff sim signoff/adc.toml BENCH --corner CORNER` on 23 December 2026, unless the text says otherwise. No figure comes from a model or an extracted layout yet. The limits are the
 specification's, and signoff/pending lists each row that is not met or not built.
 
 The block rows are given in the following table.
@@ -55,9 +54,8 @@ supply passed 90%. The settling row is specified on the extracted first integrat
 yet, so the figures above hold the schematic to it.
 
 The converter rows come from the dc_transfer bench (the modulator as transistors with the decimator RTL
-co-simulated) and the offset bench (ten fixed-seed mismatch samples at tt).
-
-Their figures are given, with the run that made them, in the section on the sign-off run below.
+co-simulated) and the offset bench (ten fixed-seed mismatch samples at tt). Their figures are given,
+with the run that made them, in the section on the sign-off run below.
 
 The logic rows are met. `signoff sim signoff/adc.toml logic` runs the Icarus testbench of the decimator
 (15 words, failures = 0, unknown_outputs = 0), and `signoff sim signoff/adc.toml flow` runs the stock
@@ -90,8 +88,6 @@ and 42 minutes on one core, 18 ms a timepoint on a loaded machine. The co-simula
 ngspice lower trtol to 1, which gave 411 timepoints a cycle, so the co-simulation decks set xtrtol back
 to 7. The flat timing source of the bench harness then adds about 80% more timepoints.
 
-
-
 ## Sign-off run
 
 The figures below come from `signoff run signoff/adc.toml` in a clean clone (the CI script), on the
@@ -108,12 +104,12 @@ samples at tt.
 | (recorded) | dc_transfer.sum_cm_v, integrator 1 and 2 | | 0.923, 0.887 | 0.917, 0.884 | 0.931, 0.891 |
 | offset_mismatch | offset.offset_mv, ten samples | within 8 mV | -5.18 to +11.86 (missed, sample 6) | | |
 
-The words at tt are 5697, 16576 and 27455, against 5698, 16576 and 27456 for the ideal loop, so the
-residue alone separates them. At slow_cold the +0.6 V word reads 27811, 19.6 mV high, which is the one
+The words at tt are 5697, 16576 and 27455, against 5698, 16576 and 27456 for the ideal loop, which
+differ from them only by the loop's residue. At slow_cold the +0.6 V word reads 27811, 19.6 mV high, which is the one
 open nonlinearity. The offset samples read 0.55, 1.38, -3.14, 0.55, -5.18, 11.86, 2.92, -0.11, -1.93
 and -2.15 mV.
 
-That run took 2,859 s of wall time on 8 cores. Its longest bench, dc_transfer at slow_cold, took 47.5
+The run took 2,859 s of wall time on 8 cores, and its repeat on the final commit 2,715 s. Its longest bench, dc_transfer at slow_cold, took 47.5
 minutes on one core for 237,432 timepoints (279 a cycle, 12 ms a timepoint).
 
 ## Use
@@ -137,7 +133,8 @@ items. .ci/run does all of these.
 | spice/ | one subcircuit a block: bias, ota1, ota2, sampler1, sampler2, comparator, clockgen, and the parents integrator1, integrator2, modulator and adc |
 | bench/ | ngspice decks, one a bench |
 | rtl/ | decimator.sv |
-| flow/ | synthesis script and the writer of the decimator's kit-ordered SPICE netlist |
+| flow/ | synthesis script, the writer of the decimator's kit-ordered SPICE netlist, and the OpenROAD flow script |
+| mk/ | make fragments for the logic and the flow |
 | model/ | the transfer equations and the bench measurements |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | the project's own tests |
