@@ -24,10 +24,15 @@ RCLK  clk_s  clk 1k
 * After the clock corner ngspice can step over the comparator's regeneration
 * in one step of about 6 ns and settle on the wrong side. This flat source puts
 * a corner every 1 ns from 8 to 32 ns after each rising CLK edge, which spans
-* the strobe at every corner.
-VSTEP tstep 0 pwl(0 0 1938n 0 1946n 0 1947n 0 1948n 0 1949n 0 1950n 0 1951n 0 1952n 0 1953n 0
-+ 1954n 0 1955n 0 1956n 0 1957n 0 1958n 0 1959n 0 1960n 0 1961n 0 1962n 0 1963n 0 1964n 0 1965n 0
-+ 1966n 0 1967n 0 1968n 0 1969n 0 1970n 0 5814n 0) r=1938n
+* the strobe at every corner. Its times follow tclk, because a period rounded
+* to 3,876 ns drifts off the strobe by the third conversion.
+VSTEP tstep 0 pwl(0 0 {tclk / 2} 0
++ {tclk / 2 + 8n} 0 {tclk / 2 + 9n} 0 {tclk / 2 + 10n} 0 {tclk / 2 + 11n} 0 {tclk / 2 + 12n} 0
++ {tclk / 2 + 13n} 0 {tclk / 2 + 14n} 0 {tclk / 2 + 15n} 0 {tclk / 2 + 16n} 0 {tclk / 2 + 17n} 0
++ {tclk / 2 + 18n} 0 {tclk / 2 + 19n} 0 {tclk / 2 + 20n} 0 {tclk / 2 + 21n} 0 {tclk / 2 + 22n} 0
++ {tclk / 2 + 23n} 0 {tclk / 2 + 24n} 0 {tclk / 2 + 25n} 0 {tclk / 2 + 26n} 0 {tclk / 2 + 27n} 0
++ {tclk / 2 + 28n} 0 {tclk / 2 + 29n} 0 {tclk / 2 + 30n} 0 {tclk / 2 + 31n} 0 {tclk / 2 + 32n} 0
++ {3 * tclk / 2} 0) r={tclk / 2}
 RSTEP tstep 0 1meg
 
 * reset, asserted after time 0 so that the logic sees an edge
