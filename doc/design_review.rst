@@ -9,7 +9,7 @@ The architecture plan was reviewed before any design work by reviewers who had n
 concrete cases through the plan at the typical corner, at the limits and mode changes, and against its
 budgets, and reported only faults that they could show with a failing case. The plan was then fixed. A
 second reading of the plan and the specification added case R1, which nothing had simulated when it was
-found, and the first logic and loop runs found R2 and R3. Every later change of the architecture is reviewed in the same way.
+found, and the first logic and loop runs found R2 and R3. Every later change of the architecture is reviewed in the same way, and the first cut and the shortened hold-off were (sections 3 and 4).
 
 2. Findings
 ===========
@@ -119,3 +119,162 @@ that covers it. A finding whose test is not built yet is on the pending list (si
 
 One point raised in the review was found not to be a fault. A bench that prints a figure for two phases or
 two ramps is judged on both values, so the worse one is never lost.
+
+3. Review of the first cut
+==========================
+
+The first build of the whole ADC was read as netlists, benches and waveforms, and its CI run and a
+12-cycle section of the whole-ADC conversion were repeated in a clean clone. The findings are listed below
+with the test or run that now covers each, or the pending row where the part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1
+     - The whole-ADC conversion with the decimator as transistors took about 80 minutes on one idle
+       core (300 timepoints a cycle at 48 ms), so it could not run in CI and the rows conversion_typical
+       and power stayed unmeasured.
+     - high
+     - The timing aid of the bench harness was replaced, the hold-off shortened to 16 cycles and the
+       accumulators' asynchronous reset removed (R4 to R8).
+     - Rows conversion_typical and power in CI. The README records timepoints a cycle, time a
+       timepoint, the bench's run time and CI's wall and core time.
+   * - FC2
+     - The timing source of the harness repeated every 3,876 ns against a clock period of 3,875.97 ns,
+       so it drifted 18 ns off the strobe by the third conversion. At slow_cold the +0.6 V conversion
+       read 19.6 mV high (inl 29 LSB).
+     - high
+     - Every timing aid is tied to the clock period by expression. The conversion benches print
+       decision_errors, the count of decisions against the sign of x2' at the strobe.
+     - Rows inl, gain_error and conversion at slow_cold. Row decision_errors of the project's own at
+       every corner in dc_transfer, and in conversion at tt.
+   * - FC3
+     - The ten offset samples read up to +11.86 mV, mostly through the drifting timing aid. With it
+       fixed they read -5.07 to +2.92 mV. The largest term left was ota1's first-stage loads, whose
+       cross-coupled pair equalled the diodes.
+     - medium
+     - ota1's first stage resized for matching, with 80 dB of gain kept at every corner.
+     - Row offset_mismatch (ten fixed-seed samples).
+   * - FC4
+     - Kit devices copied with m= share one mismatch draw, so the mismatch run did not see the OTA
+       tails, sinks, the bias cell's K device or the VREF decoupling vary.
+     - medium
+     - Every such device is drawn as separate instances.
+     - Row offset_mismatch.
+   * - FC5
+     - ota1 drew 8.6 uA at tt against its 4.9 uA budget, and nothing measured the whole ADC's power.
+     - medium
+     - Power is measured by the conversion bench, and ota1's current is brought down where the settling
+       margin allows.
+     - Rows power and power_stretch.
+   * - FC6
+     - The README's command for the main job ran for over an hour.
+     - medium
+     - ``make convert`` converts one input at tt with the decimator co-simulated and prints the word,
+       the code and the input in volts. The transistor-decimator run stays ``make conversion``.
+     - README, run as a new user would.
+   * - FC7
+     - RST_N is released into the decimator's registers with no synchronizer.
+     - medium
+     - Asynchronous assertion and release through two flops.
+     - Not built yet, on the pending list (reset_sync).
+   * - FC8
+     - The run-time levers alone cannot reach 30 minutes for the conversion bench, and the model bench
+       and the faults add to CI.
+     - high
+     - The target is 35 minutes for the bench (30 as the aim), CI within 60 minutes of wall time and
+       180 core-minutes, and the 30-minute CI aim is recorded as missed because of that run.
+     - README run-time record.
+   * - FC9
+     - A fault aimed at sndr or model_agreement reruns the model bench at every corner, and a
+       finite-gain slip does not move model_agreement.
+     - medium
+     - The model-moving fault is caught on a short row, and its move of sndr_db is recorded once.
+     - Not built yet (the model), on the pending list (model, faults).
+   * - FC10
+     - Once ota1 and sampler1 are drawn, a fault patched into their schematics changes nothing that is
+       simulated.
+     - high
+     - A circuit fault sits in a block that stays schematic (ota2), and the layout fault patches the
+       layout script and rebuilds the layout.
+     - Faults check of signoff/adc.toml and signoff/integrator1.toml.
+   * - FC11
+     - The hold-off counts from the release of RST_N, so a release during a 1 ms supply ramp ends the
+       hold-off with VDD near 0.4 V.
+     - high
+     - RST_N is held low until VDD is within range, as the SoC's power-on reset does. The power-up run
+       releases it at 90% of VDD.
+     - ``make powerup``, recorded in the design notes. The datasheet's pin timing is on the pending
+       list (datasheet).
+   * - FC12
+     - A START pulsed during the hold-off is ignored and DONE never rises.
+     - medium
+     - A START during the hold-off is remembered and starts the first conversion when it ends.
+     - Not built yet, on the pending list (start_latch).
+
+4. Review of the shortened hold-off
+===================================
+
+The hold-off was cut from 64 to 16 cycles, and the accumulators acc1 and acc2 lost their asynchronous
+reset, to shorten the whole-ADC conversion. The change was reviewed before it was made by a reviewer who
+had no part in it. It worked the common-mode feedback's convergence, the bias start-up, unknown outputs,
+RST_N at any phase and the run-time arithmetic, with one power-up run of two modulators at slow_cold
+(1 us ramp, released after 16 and 64 cycles) and synthesis and Icarus runs of the changed RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4
+     - The accumulators are clocked on the falling edge, and the kit has no falling-edge flip-flop
+       without reset. Each of the 25 registers was mapped to a dfxtp_1 with its own clkinv_1, which gave
+       2,537 transistors against 2,532 before.
+     - high
+     - The clock inverters are merged after mapping, so the 25 registers share one inverted clock.
+       The flow is rerun on the new netlist.
+     - A test bounds the kit-ordered netlist's transistor count. Gate-level testbench, rows flow_drc,
+       flow_slack_slow and flow_slack_fast.
+   * - R5
+     - With the shorter hold-off alone the conversion bench still takes about 37 minutes at 167
+       timepoints a cycle and 48 ms a timepoint. Removing the reset from the accumulators saves about
+       2% of the time, not the 15 to 20% that the plan gave this lever.
+     - high
+     - The remaining time is taken from the timepoints a cycle of the timing aid that replaces the
+       harness's flat source, and the bench's time is stated only as measured.
+     - The conversion bench at tt, with its run time and load in the README.
+   * - R6
+     - With the hold-off at 16 cycles the Icarus testbench's START at cycles 20 to 25 was no longer
+       inside the hold-off, so it was accepted and the bench failed. Its reset-in-hold-off case then fell
+       into integration.
+     - medium
+     - The hold-off length is a module parameter that the testbench reads. START is pulsed inside the
+       hold-off, the first accepted START is checked at the edge after it, and the reset case sits at
+       half the hold-off.
+     - Rows logic_bench and logic_reset, and the gate-level testbench.
+   * - R7
+     - No bench exercised the shortest reset after power-up, 18 cycles of RSTINT with START held high.
+       In the review run at slow_cold the common-mode feedback of ota1 converged by 0.83 a cycle and that
+       of ota2 by 0.87, and they were 1.4 mV and 11 mV from their final values at release. At fast_hot
+       the low MIM corner is estimated to leave 6% and 14% of the initial error.
+     - medium
+     - Every bench's first START follows the hold-off. The power-up run holds START high from the
+       release at slow_cold and fast_hot with 1 us and 1 ms ramps, and prints both feedback nodes'
+       offsets at release and the first word's error.
+     - ``make powerup``, recorded, and the first conversion of dc_transfer at every corner.
+   * - R8
+     - The design notes gave 0.92 a cycle for ota1's common-mode feedback, which would leave 22% of the
+       initial error after 18 cycles. The run at slow_cold gives 0.83 and 0.87.
+     - low
+     - The measured factor of each OTA at each corner is recorded with its run.
+     - ``make powerup``, recorded in the design notes.
