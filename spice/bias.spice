@@ -13,7 +13,10 @@ xmp1    vn    vp    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.5
 xmp2    vp    vp    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn1    vn    vn    VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * K = 4 sets n UT ln(K) across the resistor
-xmn2    vp    vn    vr    VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn21   vp    vn    vr    VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn22   vp    vn    vr    VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn23   vp    vn    vr    VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn24   vp    vn    vr    VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 240 kOhm for 0.2 uA
 xrb     vr    VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=260
 

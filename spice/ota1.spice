@@ -19,7 +19,12 @@ xmunit  vbn   vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd
 * ----------------------------------------------------------------------------
 
 * tail, 6 units for 0.8 uA
-xmtail  tail  vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtail1 tail  vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtail2 tail  vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtail3 tail  vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtail4 tail  vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtail5 tail  vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtail6 tail  vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * L=8 for gain, moderate inversion keeps gm below half the follower's
 xminp   d1p   INP   tail  VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xminn   d1n   INN   tail  VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -38,8 +43,22 @@ xmldnp  d1n   d1p   VDD   VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd
 xmoutp  OUTP  d1p   VDD   VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmoutn  OUTN  d1n   VDD   VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * sinks, short L keeps the feedback node light against the sense capacitors
-xmsnkp  OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsnkn  OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkp1 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkp2 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkp3 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkp4 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkp5 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkp6 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkp7 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkp8 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkn1 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkn2 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkn3 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkn4 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkn5 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkn6 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkn7 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkn8 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Buffered Miller compensation
@@ -49,8 +68,14 @@ xmsnkn  OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.2
 xmfolp  VDD   OUTP  folp  VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmfoln  VDD   OUTN  foln  VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * idle sink, 4 units for 0.5 uA, alone sets the phase margin
-xmidlp  folp  vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmidln  foln  vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmidlp1 folp  vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmidlp2 folp  vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmidlp3 folp  vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmidlp4 folp  vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmidln1 foln  vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmidln2 foln  vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmidln3 foln  vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmidln4 foln  vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 0.34 pF for 3 MHz with gm near 6 uS
 xccp    folp  d1p   sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
 xccn    foln  d1n   sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8

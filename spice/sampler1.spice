@@ -26,7 +26,20 @@ XchP4  SUMP  OUTN  sky130_fd_pr__cap_mim_m3_1  w=22.21  l=22.21
 
 * VREF decoupling
 * 10 pF keeps the DAC kick near 30 mV and recovers it in 10 ns through the 1 kOhm source
-Xdec   VSS   VREF  VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=10    ad=2.9   as=2.9   pd=20.58  ps=20.58  m=14
+Xdec1  VSS   VREF  VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=10    ad=2.9   as=2.9   pd=20.58  ps=20.58
+Xdec2  VSS   VREF  VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=10    ad=2.9   as=2.9   pd=20.58  ps=20.58
+Xdec3  VSS   VREF  VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=10    ad=2.9   as=2.9   pd=20.58  ps=20.58
+Xdec4  VSS   VREF  VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=10    ad=2.9   as=2.9   pd=20.58  ps=20.58
+Xdec5  VSS   VREF  VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=10    ad=2.9   as=2.9   pd=20.58  ps=20.58
+Xdec6  VSS   VREF  VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=10    ad=2.9   as=2.9   pd=20.58  ps=20.58
+Xdec7  VSS   VREF  VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=10    ad=2.9   as=2.9   pd=20.58  ps=20.58
+Xdec8  VSS   VREF  VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=10    ad=2.9   as=2.9   pd=20.58  ps=20.58
+Xdec9  VSS   VREF  VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=10    ad=2.9   as=2.9   pd=20.58  ps=20.58
+Xdec10 VSS   VREF  VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=10    ad=2.9   as=2.9   pd=20.58  ps=20.58
+Xdec11 VSS   VREF  VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=10    ad=2.9   as=2.9   pd=20.58  ps=20.58
+Xdec12 VSS   VREF  VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=10    ad=2.9   as=2.9   pd=20.58  ps=20.58
+Xdec13 VSS   VREF  VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=10    ad=2.9   as=2.9   pd=20.58  ps=20.58
+Xdec14 VSS   VREF  VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=10    ad=2.9   as=2.9   pd=20.58  ps=20.58
 
 * ----------------------------------------------------------------------------
 * Input switches (P1D)

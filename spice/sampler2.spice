@@ -36,7 +36,9 @@ XchP5  SUMP  OUTN  sky130_fd_pr__cap_mim_m3_1  w=11.03  l=11.03
 
 * VREF decoupling
 * 2 pF local to the DAC and Cs2 returns, beside the 10 pF in sampler1
-Xdec   VSS   VREF  VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=10    ad=2.9   as=2.9   pd=20.58  ps=20.58  m=3
+Xdec1  VSS   VREF  VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=10    ad=2.9   as=2.9   pd=20.58  ps=20.58
+Xdec2  VSS   VREF  VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=10    ad=2.9   as=2.9   pd=20.58  ps=20.58
+Xdec3  VSS   VREF  VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=10    ad=2.9   as=2.9   pd=20.58  ps=20.58
 
 * ----------------------------------------------------------------------------
 * Cs2 bottom plates (P1D input, P2D VREF)
