@@ -12,6 +12,10 @@ read_liberty -lib $liberty
 read_verilog -sv rtl/decimator.sv
 synth -top decimator -flatten
 dfflibmap -liberty $liberty
+
+# The kit has no falling-edge flip-flop without reset, so each accumulator
+# register maps to dfxtp_1 with its own clock inverter; merge them into one.
+opt_merge
 abc -liberty $liberty -dont_use *lpflow* -dont_use *probe*
 opt_clean -purge
 

@@ -6,6 +6,7 @@ LOGIC_BUILD   := build/decimator
 LOGIC_RTL     := rtl/decimator.sv
 LOGIC_KIT     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LOGIC_MODELS  := $(PDK_ROOT)/sky130A/libs.tech/combined
+LOGIC_HOLDOFF := $(shell sed -n 's/.*parameter int HOLDOFF_CYCLES *= *\([0-9][0-9]*\).*/\1/p' $(LOGIC_RTL))
 LOGIC_PORTS   := CLK RST_N START BIT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 \
                  DONE RSTINT VPWR VGND
 
@@ -26,8 +27,9 @@ gate-test: $(LOGIC_BUILD)/decimator_gates.vvp
 	grep -qx 'failures = 0' $(LOGIC_BUILD)/gate_test.log
 	grep -qx 'unknown_outputs = 0' $(LOGIC_BUILD)/gate_test.log
 
-$(LOGIC_BUILD)/decimator_gates.vvp: $(LOGIC_BUILD)/decimator.json tests/decimator_tb.sv
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -s decimator_tb -o $@ \
+$(LOGIC_BUILD)/decimator_gates.vvp: $(LOGIC_BUILD)/decimator.json tests/decimator_tb.sv $(LOGIC_RTL)
+	test -n "$(LOGIC_HOLDOFF)"
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -DGATE_HOLDOFF=$(LOGIC_HOLDOFF) -s decimator_tb -o $@ \
 	    $(LOGIC_KIT)/verilog/primitives.v $(LOGIC_KIT)/verilog/sky130_fd_sc_hd.v \
 	    $(LOGIC_BUILD)/decimator_synth.v tests/decimator_tb.sv
 

@@ -4,7 +4,9 @@
 
 `timescale 1ns / 1ps
 
-module decimator (
+module decimator #(
+    parameter int HOLDOFF_CYCLES = 16
+) (
     input  logic        CLK,
     input  logic        RST_N,
     input  logic        START,
@@ -14,7 +16,6 @@ module decimator (
     output logic        RSTINT
 );
 
-    localparam int HOLDOFF_CYCLES   = 64;
     localparam int RESET_CYCLES     = 2;
     localparam int INTEGRATE_CYCLES = 256;
 
@@ -76,12 +77,11 @@ module decimator (
     // Accumulators
     // The comparator is strobed just after the rising edge, so BIT is taken on
     // the falling edge and each decision counts in its own cycle. acc2 adds the
-    // updated acc1 plus BIT, which gives decision k the weight 257 - k.
-    always_ff @(negedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
-            acc1 <= '0;
-            acc2 <= '0;
-        end else if (!integrating) begin
+    // updated acc1 plus BIT, which gives decision k the weight 257 - k. Both
+    // are cleared on every falling edge outside integration and need no
+    // asynchronous reset, because integrating is cleared at once by RST_N.
+    always_ff @(negedge CLK) begin
+        if (!integrating) begin
             acc1 <= '0;
             acc2 <= '0;
         end else begin

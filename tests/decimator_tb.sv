@@ -58,6 +58,16 @@ module decimator_tb;
     bit          d_bad, done_bad, rstint_bad;
     int          seed = SEED;
 
+    // Hold-off length
+    // The gate netlist keeps no parameters, so its build passes the RTL's
+    // value as GATE_HOLDOFF.
+    int          holdoff;
+`ifdef GATE_HOLDOFF
+    initial holdoff = `GATE_HOLDOFF;
+`else
+    initial holdoff = dut.HOLDOFF_CYCLES;
+`endif
+
     function automatic int word_of(input bit [255:0] b);
         int s = 0;
         for (int k = 0; k < 256; k++)
@@ -84,7 +94,7 @@ module decimator_tb;
 
     always @(negedge rst_n) begin
         reset_seen    = 1'b1;
-        holdoff_left  = 64;
+        holdoff_left  = holdoff;
         mode          = IDLE;
         phase         = 0;
         expect_d      = '0;
@@ -199,16 +209,34 @@ module decimator_tb;
     endtask
 
     initial begin
-        // Power-up, with START pulsed and then held through the hold-off
+        // Power-up, with START pulsed inside the hold-off and at its last edge
         #(1000.0);
         reset_pulse(2500.0);
-        cycles(20);
+        cycles(5);
         start = 1'b1;
         cycles(5);
         start = 1'b0;
-        cycles(30);
+        cycles(holdoff - 11);
+        start = 1'b1;
+        cycles(1);
+        start = 1'b0;
+        cycles(5);
         if (conversions_accepted != 0)
             flag(d_bad, 1'b1, "START taken during the hold-off");
+
+        // START at the first edge after the hold-off only
+        reset_pulse(2500.0);
+        cycles(holdoff);
+        start = 1'b1;
+        cycles(1);
+        start = 1'b0;
+        cycles(1);
+        if (conversions_accepted != 1)
+            flag(d_bad, 1'b1, "START at the first idle edge not taken");
+        wait_words(1);
+
+        // START held high from the release
+        reset_pulse(2500.0);
         start = 1'b1;
 
         // Back-to-back: one-hot, all ones, all zeros, random
@@ -248,7 +276,7 @@ module decimator_tb;
         cycles(1);
         #(1200.0);
         reset_pulse(9000.0);
-        cycles(30);
+        cycles(holdoff / 2);
         reset_pulse(100.0);
         wait_words(1);
         #(400.0);
