@@ -64,6 +64,33 @@ are schematic simulations unless a note says otherwise.
      - The high-pass kick was a third of VDD into an LVT gate at ss.
      - The capacitive divider lifts the burst gate by 0.4 of VDD. Now 1.2 uA peak.
      - settling, slow_cold
+   * - Mismatch samples left the tails, sinks, idle sinks and the bias cell's K device at one draw
+     - Copies made with m= share one mismatch draw, so each group varied as a single device.
+     - Every copy is its own instance with the same W, L and junction areas (ota1, ota2, bias). The
+       typical figures did not move (ota1 gain 83.86 dB, settling 0.819 and 0.645 us).
+     - ota1_loop, ota2_loop, settling, startup and sampler, tt
+   * - Sizing ota1's first-stage loads for matching loses the 80 dB gain row
+     - The cross-coupled load leaves a differential conductance of gm(1 - r), where r is the ratio of
+       the cross pair to the diodes. With the loads and the input pair both near gm/ID of 17, the
+       first stage gives about (1 + r)/(1 - r) and the output stage only 38 dB (gm/gds of 79).
+     - Three attempts with the loads at W = 4, L = 2: r = 0.8 gave 64.0 dB, r = 0.9 gave 69.3 dB and
+       r = 0.95 gave 74.1 dB. With r = 0.95, an output device of W = 32, L = 1 and sinks of L = 4, the
+       best figure was 80.3 dB with 56.4 degrees in P2 at tt, no margin for the other corners. The
+       loads stay at W = 2, L = 1 with the cross pair equal to the diodes, so the sign of the load's
+       differential resistance is still set by mismatch. The repair needs current-source loads with
+       their own common-mode control.
+     - ota1_loop, tt, schematic variants
+   * - Longer first-stage loads raised ota1's current from 8.64 to 10.09 uA at tt
+     - The output device (L = 0.5) mirrors the loads' gate voltage, and an L = 2 load needs more of it
+       than an L = 1 load of the same W/L, so the output current follows the load length.
+     - The loads keep L = 1. Output current is set by the output width and the sink count together.
+     - settling, tt and slow_cold, schematic variants
+   * - ota1 drew 8.64 uA at tt against its budget of 4.9 uA
+     - Each output device carried 3.2 uA, twice what the budget allows.
+     - Output device W = 12 with six sinks a side, 2.4 uA a side. ota1 now draws 7.12 uA at tt, and
+       settles in 1.148 and 0.914 us at tt and 1.382 us at slow_cold. W = 10 with five sinks drew 4.52
+       uA at slow_cold but settled in 1.726 us there, so the budget is still missed by 2.2 uA.
+     - settling, tt and slow_cold, schematic variants
 
 3. Samplers and comparator
 ==========================
@@ -105,6 +132,11 @@ are schematic simulations unless a note says otherwise.
      - A latch transparent while the strobe is high holds BIT through P2, so the DAC and the count
        always use the same decision. Three 100-cycle runs then showed no inconsistent cycle.
      - dc_transfer, tt; integrator-step runs of 48 and 100 cycles at 0, +0.3 and -0.6 V
+   * - Mismatch samples left the VREF decoupling of each sampler at one draw
+     - The decoupling devices of sampler1 (14) and sampler2 (3) were copies made with m=.
+     - Each is its own instance of W = 10, L = 10. The comparator had no copies. The sampler bench
+       reads the same charge and step errors as before.
+     - sampler, tt
 
 4. Decimator and clocks
 =======================
