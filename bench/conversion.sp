@@ -6,7 +6,8 @@ lorsig conversion: whole ADC as transistors, one conversion at +0.3 V
 
 .include bench/harness.spice
 
-.param n1 = 68
+.param n1 = {holdoff}
+.csparam tstop = {(n1 + 260) * tclk}
 
 VSTART start_s 0 pwl(0 0
 + {n1 * tclk} 0 {n1 * tclk + tedge} {vdd} {(n1 + 1) * tclk} {vdd} {(n1 + 1) * tclk + tedge} 0)
@@ -26,8 +27,8 @@ XADC  vdd 0 vref inp inn clk start rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d
 .control
 set num_threads=1
 save clk xadc.bit xadc.rstint done d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ vdd#branch vref#branch
-tran 20n 1.28m 0 50n
++ vdd#branch vref#branch xadc.xmod.x2p xadc.xmod.x2n xadc.xmod.strobe
+tran 20n $&tstop 0 50n
 
 let word = (v(d0) gt 0.8) + 2 * (v(d1) gt 0.8) + 4 * (v(d2) gt 0.8) + 8 * (v(d3) gt 0.8)
 + + 16 * (v(d4) gt 0.8) + 32 * (v(d5) gt 0.8) + 64 * (v(d6) gt 0.8) + 128 * (v(d7) gt 0.8)
@@ -37,8 +38,11 @@ let bit = v(xadc.bit)
 let rstint = v(xadc.rstint)
 let ivdd = i(vdd)
 let ivref = i(vref)
+let x2 = v(xadc.xmod.x2p) - v(xadc.xmod.x2n)
+let strobe = v(xadc.xmod.strobe)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(clk) bit rstint v(done) word ivdd ivref
+wrdata waves.txt v(clk) bit rstint v(done) word ivdd ivref x2 strobe
+rusage all
 .endc
 .end

@@ -6,10 +6,13 @@ cosim check of the decimator RTL wrapper
 .include $ROOT/bench/decimator_cosim.spice
 
 * BIT is high in integrating cycles 10 to 100, which gives the word 18382
-* (0x47CE) and sets bits of both bytes. A reversed bus reads 29666.
-.param period = 3.876u
-.param first  = 4u
-.param edge   = 5n
+* (0x47CE) and sets bits of both bytes. A reversed bus reads 29666. START is
+* taken at the first edge after the hold-off, and integration begins two
+* edges later.
+.param period  = 3.876u
+.param first   = 4u
+.param edge    = 5n
+.param holdoff = 16
 
 * Supplies and stimulus
 vdd  vdd 0 {vdd}
@@ -17,8 +20,8 @@ vclk clk_s 0 pulse(0 {vdd} {first - edge / 2} {edge} {edge} {period / 2 - edge} 
 vrst rst_s 0 pwl(0 {vdd} 1u {vdd} {1u + edge} 0 3u 0 {3u + edge} {vdd})
 vst  start_s 0 pwl(0 0 2u 0 {2u + edge} {vdd})
 vbit bit_s 0 pwl(0 0
-+ {first + 76 * period + 20n} 0 {first + 76 * period + 20n + edge} {vdd}
-+ {first + 167 * period + 20n} {vdd} {first + 167 * period + 20n + edge} 0)
++ {first + (holdoff + 12) * period + 20n} 0 {first + (holdoff + 12) * period + 20n + edge} {vdd}
++ {first + (holdoff + 103) * period + 20n} {vdd} {first + (holdoff + 103) * period + 20n + edge} 0)
 rclk clk_s clk 1k
 rrst rst_s rst_n 1k
 rst  start_s start 1k

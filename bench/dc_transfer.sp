@@ -7,10 +7,12 @@ lorsig dc_transfer: conversions at -0.6, 0 and +0.6 V, decimator co-simulated
 .include bench/harness.spice
 .include bench/decimator_cosim.spice
 
-* conversions start 262 cycles apart, after the 64-cycle hold-off
-.param n1 = 68
-.param n2 = 330
-.param n3 = 592
+* The first START is taken at the first edge after the hold-off, and the
+* conversions follow 262 cycles apart.
+.param n1 = {holdoff}
+.param n2 = {n1 + 262}
+.param n3 = {n2 + 262}
+.csparam tstop = {(n3 + 260) * tclk}
 
 * START one cycle wide, so exactly one rising CLK edge samples it
 VSTART start_s 0 pwl(0 0
@@ -41,7 +43,8 @@ set num_threads=1
 set xtrtol=7
 save clk bit rstint done d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + xmod.x1p xmod.x1n xmod.xint1.sump xmod.xint1.sumn xmod.xint2.sump xmod.xint2.sumn
-tran 20n 3.31m 0 50n
++ xmod.x2p xmod.x2n xmod.strobe
+tran 20n $&tstop 0 50n
 
 let word = (v(d0) gt 0.8) + 2 * (v(d1) gt 0.8) + 4 * (v(d2) gt 0.8) + 8 * (v(d3) gt 0.8)
 + + 16 * (v(d4) gt 0.8) + 32 * (v(d5) gt 0.8) + 64 * (v(d6) gt 0.8) + 128 * (v(d7) gt 0.8)
@@ -49,8 +52,11 @@ let word = (v(d0) gt 0.8) + 2 * (v(d1) gt 0.8) + 4 * (v(d2) gt 0.8) + 8 * (v(d3)
 + + 4096 * (v(d12) gt 0.8) + 8192 * (v(d13) gt 0.8) + 16384 * (v(d14) gt 0.8) + 32768 * (v(d15) gt 0.8)
 let cm1 = (v(xmod.xint1.sump) + v(xmod.xint1.sumn)) / 2
 let cm2 = (v(xmod.xint2.sump) + v(xmod.xint2.sumn)) / 2
+let x2 = v(xmod.x2p) - v(xmod.x2n)
+let strobe = v(xmod.strobe)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(clk) v(bit) v(rstint) v(done) word cm1 cm2
+wrdata waves.txt v(clk) v(bit) v(rstint) v(done) word cm1 cm2 x2 strobe
+rusage all
 .endc
 .end

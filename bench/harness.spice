@@ -11,6 +11,9 @@
 .param tclk = {1 / 258k}
 .param tedge = 5n
 
+* hold-off of the decimator after RST_N, in cycles
+.param holdoff = 16
+
 * supply and reference
 VDD   vdd    0  {vdd}
 VREF  vref_s 0  {vref}
@@ -22,16 +25,18 @@ RCLK  clk_s  clk 1k
 
 * timepoints across the strobe
 * After the clock corner ngspice can step over the comparator's regeneration
-* in one step of about 6 ns and settle on the wrong side. This flat source puts
-* a corner every 1 ns from 8 to 32 ns after each rising CLK edge, which spans
-* the strobe at every corner. Its times follow tclk, because a period rounded
-* to 3,876 ns drifts off the strobe by the third conversion.
+* in one step of about 6 ns, or cross the strobe's edge in one step of 0.6 ns
+* or more, and settle on the wrong side. This flat source puts a corner every
+* 1 ns from 11 to 29 ns after each rising CLK edge, which holds the step at
+* the strobe to 0.3 ns. The strobe rises 14 ns after the edge at fast_hot,
+* 18 ns at tt and 25 ns at slow_cold, and regenerates within 4 ns. The times
+* follow tclk, because a period rounded to 3,876 ns drifts off the strobe by
+* the third conversion.
 VSTEP tstep 0 pwl(0 0 {tclk / 2} 0
-+ {tclk / 2 + 8n} 0 {tclk / 2 + 9n} 0 {tclk / 2 + 10n} 0 {tclk / 2 + 11n} 0 {tclk / 2 + 12n} 0
-+ {tclk / 2 + 13n} 0 {tclk / 2 + 14n} 0 {tclk / 2 + 15n} 0 {tclk / 2 + 16n} 0 {tclk / 2 + 17n} 0
-+ {tclk / 2 + 18n} 0 {tclk / 2 + 19n} 0 {tclk / 2 + 20n} 0 {tclk / 2 + 21n} 0 {tclk / 2 + 22n} 0
-+ {tclk / 2 + 23n} 0 {tclk / 2 + 24n} 0 {tclk / 2 + 25n} 0 {tclk / 2 + 26n} 0 {tclk / 2 + 27n} 0
-+ {tclk / 2 + 28n} 0 {tclk / 2 + 29n} 0 {tclk / 2 + 30n} 0 {tclk / 2 + 31n} 0 {tclk / 2 + 32n} 0
++ {tclk / 2 + 11n} 0 {tclk / 2 + 12n} 0 {tclk / 2 + 13n} 0 {tclk / 2 + 14n} 0 {tclk / 2 + 15n} 0
++ {tclk / 2 + 16n} 0 {tclk / 2 + 17n} 0 {tclk / 2 + 18n} 0 {tclk / 2 + 19n} 0 {tclk / 2 + 20n} 0
++ {tclk / 2 + 21n} 0 {tclk / 2 + 22n} 0 {tclk / 2 + 23n} 0 {tclk / 2 + 24n} 0 {tclk / 2 + 25n} 0
++ {tclk / 2 + 26n} 0 {tclk / 2 + 27n} 0 {tclk / 2 + 28n} 0 {tclk / 2 + 29n} 0
 + {3 * tclk / 2} 0) r={tclk / 2}
 RSTEP tstep 0 1meg
 

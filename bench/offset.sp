@@ -7,7 +7,8 @@ lorsig offset: one conversion at 0 V, decimator co-simulated
 .include bench/harness.spice
 .include bench/decimator_cosim.spice
 
-.param n1 = 68
+.param n1 = {holdoff}
+.csparam tstop = {(n1 + 260) * tclk}
 
 VSTART start_s 0 pwl(0 0
 + {n1 * tclk} 0 {n1 * tclk + tedge} {vdd} {(n1 + 1) * tclk} {vdd} {(n1 + 1) * tclk + tedge} 0)
@@ -30,7 +31,7 @@ set num_threads=1
 * timepoints; the co-simulated logic needs no tighter step than the analog core.
 set xtrtol=7
 save clk bit rstint done d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-tran 20n 1.28m 0 50n
+tran 20n $&tstop 0 50n
 
 let word = (v(d0) gt 0.8) + 2 * (v(d1) gt 0.8) + 4 * (v(d2) gt 0.8) + 8 * (v(d3) gt 0.8)
 + + 16 * (v(d4) gt 0.8) + 32 * (v(d5) gt 0.8) + 64 * (v(d6) gt 0.8) + 128 * (v(d7) gt 0.8)
@@ -39,5 +40,6 @@ let word = (v(d0) gt 0.8) + 2 * (v(d1) gt 0.8) + 4 * (v(d2) gt 0.8) + 8 * (v(d3)
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(clk) v(bit) v(rstint) v(done) word
+rusage all
 .endc
 .end

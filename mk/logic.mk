@@ -10,7 +10,7 @@ LOGIC_HOLDOFF := $(shell sed -n 's/.*parameter int HOLDOFF_CYCLES *= *\([0-9][0-
 LOGIC_PORTS   := CLK RST_N START BIT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 \
                  DONE RSTINT VPWR VGND
 
-.PHONY: rtl-test gate-test decimator-netlist cosim cosim-check netlist-check
+.PHONY: rtl-test gate-test decimator-netlist cosim cosim-check netlist-check powerup
 
 # Icarus testbench
 rtl-test: $(LOGIC_BUILD)/decimator_tb.vvp
@@ -77,6 +77,28 @@ cosim-check: cosim
 netlist-check: cosim decimator-netlist
 	$(call logic_deck,flow/netlist_check.sp,$(LOGIC_BUILD)/netlist_check,netlist check run)
 	grep -Eq '^mismatches += 0\.0+e\+00$$' $(LOGIC_BUILD)/netlist_check/run.log
+
+# First conversion after supply ramps, outside CI
+POWERUP_BUILD := build/powerup
+
+$(POWERUP_BUILD)/powerup.toml: mk/logic.mk bench/powerup.sp
+	mkdir -p $(@D)
+	sed 's/^\.param tramp = 1u$$/.param tramp = 1m/' bench/powerup.sp > $(POWERUP_BUILD)/powerup_1ms.sp
+	grep -q '^\.param tramp = 1m$$' $(POWERUP_BUILD)/powerup_1ms.sp
+	printf '%s\n' '# written by mk/logic.mk: the power-up benches on top of signoff/adc.toml' \
+	  'include = "signoff/adc.toml"' '' \
+	  '[[bench]]' 'name    = "powerup_1us"' 'deck    = "bench/powerup.sp"' \
+	  'post    = "python3 -m model.measure powerup --input=0.3"' 'minutes = 60' '' \
+	  '[[bench]]' 'name    = "powerup_1ms"' 'deck    = "$(POWERUP_BUILD)/powerup_1ms.sp"' \
+	  'post    = "python3 -m model.measure powerup --input=0.3"' 'minutes = 120' > $@
+
+powerup: cosim $(POWERUP_BUILD)/powerup.toml
+	for corner in slow_cold fast_hot; do \
+	  for bench in powerup_1us powerup_1ms; do \
+	    signoff sim $(POWERUP_BUILD)/powerup.toml $$bench --corner $$corner \
+	      --out $(POWERUP_BUILD)/$$bench.$$corner || exit 1; \
+	  done; \
+	done
 
 $(LOGIC_BUILD):
 	mkdir -p $@

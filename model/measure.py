@@ -15,6 +15,17 @@ from model import transfer
 WAVES = "waves.txt"
 WORD_DELAY = 200e-9
 
+# x2' is read this long before STROBE crosses mid-supply, while ota2 still
+# holds it and before the comparator's kickback reaches it.
+STROBE_LEAD = 2e-9
+
+# A decision is judged only where |x2'| exceeds this band. The comparator
+# resolves 50 uV at tt and 200 uV at slow_cold at reltol 1e-5, but the loop
+# benches run at the default reltol of 1e-3, where its regeneration nodes
+# converge only to about 1.8 mV and 1 mV decisions can go either way. A
+# decision within 2 mV of zero therefore says nothing about the time step.
+DEAD_BAND = 2e-3
+
 
 class MeasureError(Exception):
     pass
@@ -152,6 +163,46 @@ def bitstream_word(table, level, done_time):
     return transfer.decimate(bits)
 
 
+# ---------------------------------------------------------------------------
+# Decisions against the second integrator
+# ---------------------------------------------------------------------------
+
+def decisions(table, level):
+    """x2' before each strobe of an integrating cycle, with the BIT that the next falling CLK edge registers."""
+    time = column(table, "time")
+    strobes = crossings(time, column(table, "strobe"), level, "rise")
+    strobes = strobes[strobes - STROBE_LEAD > time[0]]
+    strobes = strobes[at(time, column(table, "rstint"), strobes) < level]
+    falls = crossings(time, column(table, "clk"), level, "fall")
+    following = numpy.searchsorted(falls, strobes)
+    strobes, following = strobes[following < len(falls)], following[following < len(falls)]
+    if len(strobes) == 0:
+        raise MeasureError("no strobe in an integrating cycle")
+    x2 = at(time, column(table, "x2"), strobes - STROBE_LEAD)
+    bits = at(time, column(table, "bit"), falls[following]) > level
+    return strobes, x2, bits
+
+
+def decision_errors(x2, bits, band=DEAD_BAND):
+    """Decisions outside the dead band whose BIT disagrees with the sign of x2'."""
+    x2 = numpy.asarray(x2)
+    bits = numpy.asarray(bits, dtype=bool)
+    if x2.shape != bits.shape:
+        raise MeasureError(f"{len(bits)} decisions for {len(x2)} values of x2'")
+    judged = numpy.abs(x2) > band
+    return int(numpy.count_nonzero(judged & ((x2 > 0) != bits))), int(numpy.count_nonzero(~judged))
+
+
+def show_decisions(table, level):
+    strobes, x2, bits = decisions(table, level)
+    errors, ignored = decision_errors(x2, bits)
+    wrong = (numpy.abs(x2) > DEAD_BAND) & ((x2 > 0) != bits)
+    for when, value in list(zip(strobes[wrong], x2[wrong]))[:10]:
+        print(f"* wrong decision at {when * 1e6:.3f} us, x2' {value * 1e3:+.3f} mV")
+    print(f"* {len(x2)} decisions, {ignored} within {DEAD_BAND * 1e3:g} mV of zero")
+    show("decision_errors", float(errors))
+
+
 def supply_power(table, vdd, vref, start, stop):
     """Mean power that the VDD and VREF sources deliver between start and stop."""
     time = column(table, "time")
@@ -168,6 +219,47 @@ def clock_period(table, level):
     if len(rises) < 3:
         raise MeasureError("CLK has too few edges")
     return float(numpy.median(numpy.diff(rises)))
+
+
+# ---------------------------------------------------------------------------
+# Power-up
+# ---------------------------------------------------------------------------
+
+def convergence_factor(samples):
+    """Per-cycle factor of a geometric approach, from successive differences of samples one cycle apart."""
+    steps = numpy.diff(numpy.asarray(samples, dtype=float))
+    if len(steps) < 3:
+        raise MeasureError("too few cycles to fit a convergence factor")
+    usable = numpy.abs(steps[:-1]) > 1e-9
+    if numpy.count_nonzero(usable) < 2:
+        raise MeasureError("the samples do not move")
+    return float(numpy.median(steps[1:][usable] / steps[:-1][usable]))
+
+
+def powerup_figures(table, level, volts):
+    """First word after power-up, its code error, the decisions, and the common-mode feedback at release."""
+    time = column(table, "time")
+    done, read = words(table, level)
+    released = crossings(time, column(table, "rstint"), level, "fall")
+    released = released[released < done[0]]
+    if len(released) == 0:
+        raise MeasureError("RSTINT never falls before the first DONE")
+    release = released[-1]
+    rises = crossings(time, column(table, "clk"), level, "rise")
+    holdoff = rises[rises < release - 1e-9]
+    figures = {
+        "word": read[0],
+        "error_lsb": float(transfer.word_to_code(read[0]) - transfer.volts_to_code(volts)),
+    }
+    for node in ("cmfb1", "cmfb2"):
+        value = column(table, node)
+        final = at(time, value, done[0])
+        figures[node + "_offset_mv"] = float(at(time, value, release) - final) * 1e3
+        figures[node + "_factor"] = convergence_factor(at(time, value, holdoff[-12:] - 10e-9))
+    strobes, x2, bits = decisions(table, level)
+    first = strobes < done[0]
+    figures["decision_errors"], _ = decision_errors(x2[first], bits[first])
+    return figures
 
 
 # ---------------------------------------------------------------------------
@@ -194,6 +286,7 @@ def run_dc_transfer(arguments, table, level):
     for node in ("cm1", "cm2"):
         for value in at(time, column(table, node), done - WORD_DELAY):
             show("sum_cm_v", float(value))
+    show_decisions(table, level)
 
 
 def run_offset(arguments, table, level):
@@ -210,15 +303,24 @@ def run_conversion(arguments, table, level):
     from_bits = bitstream_word(table, level, done[0])
     print(f"* D {read[0]}  from BIT {from_bits}")
     show("word_error", float(abs(read[0] - from_bits)))
+    show_decisions(table, level)
     show("error_lsb", float(abs(transfer.word_to_code(read[0]) - transfer.volts_to_code(arguments.input))))
     period = clock_period(table, level)
     start = done[0] - (transfer.CYCLES + transfer.RESET_CYCLES) * period
     show("power_uw", supply_power(table, arguments.vdd, transfer.VREF, start, done[0]) * 1e6)
 
 
+def run_powerup(arguments, table, level):
+    figures = powerup_figures(table, level, arguments.input)
+    print(f"* first word {figures['word']}  code {transfer.word_to_code(figures['word'])}")
+    for name in ("error_lsb", "decision_errors", "cmfb1_offset_mv", "cmfb2_offset_mv",
+                 "cmfb1_factor", "cmfb2_factor"):
+        show(name, float(figures[name]))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure")
-    parser.add_argument("bench", choices=("dc_transfer", "offset", "conversion"))
+    parser.add_argument("bench", choices=("dc_transfer", "offset", "conversion", "powerup"))
     parser.add_argument("--inputs", default="-0.6,0,0.6")
     parser.add_argument("--input", type=float, default=0.3)
     parser.add_argument("--vdd", type=float, default=None)
@@ -233,7 +335,8 @@ def main(argv=None):
     path = arguments.file or Path(os.environ.get("SIGNOFF_DIR", ".")) / WAVES
     try:
         table = read_table(path)
-        {"dc_transfer": run_dc_transfer, "offset": run_offset, "conversion": run_conversion}[arguments.bench](
+        {"dc_transfer": run_dc_transfer, "offset": run_offset, "conversion": run_conversion,
+         "powerup": run_powerup}[arguments.bench](
             arguments, table, arguments.vdd / 2)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)

@@ -23,15 +23,19 @@ def square(time, period, edge=5e-9):
     return VDD * (rise - fall)
 
 
-def conversion_waves(bits, word=None, ivdd=-5e-6, ivref=-0.3e-6, lead=4):
-    """One conversion: RSTINT high for two cycles from cycle lead, then 256 cycles of BIT.
+def conversion_waves(bits, word=None, ivdd=-5e-6, ivref=-0.3e-6, lead=4, x2=None):
+    """One conversion: RSTINT high until two cycles from cycle lead end, then 256 cycles of BIT.
 
-    BIT changes 20 ns after each rising edge, as the comparator does, so only a
-    falling-edge sample sees the decision of its own cycle.
+    STROBE rises 15 ns and BIT changes 20 ns after each rising edge, as in the
+    comparator, so only a falling-edge sample sees the decision of its own
+    cycle. x2' holds, through each integrating cycle, the value that its
+    decision is taken on (5 mV of the decision's sign unless given).
     """
     cycles = lead + transfer.RESET_CYCLES + transfer.CYCLES + 2
     time = numpy.unique(numpy.concatenate([
         numpy.linspace(0, cycles * PERIOD, cycles * 60),
+        numpy.arange(cycles) * PERIOD + 1e-9,
+        numpy.arange(cycles) * PERIOD + 10e-9,
         numpy.arange(cycles) * PERIOD + 20e-9,
         numpy.arange(cycles) * PERIOD + 21e-9,
     ]))
@@ -41,8 +45,14 @@ def conversion_waves(bits, word=None, ivdd=-5e-6, ivref=-0.3e-6, lead=4):
     index = numpy.where(late, cycle - first, cycle - first - 1)
     valid = (index >= 0) & (index < transfer.CYCLES)
     bit = numpy.where(valid, VDD * numpy.array(bits)[numpy.clip(index, 0, transfer.CYCLES - 1)], 0.0)
-    rstint = numpy.where((cycle >= lead) & (cycle < first), VDD, 0.0)
     end = first + transfer.CYCLES
+    rstint = numpy.where((cycle < first) | (cycle >= end), VDD, 0.0)
+    if x2 is None:
+        x2 = 5e-3 * (2 * numpy.array(bits) - 1)
+    own = cycle - first
+    inside = (own >= 0) & (own < transfer.CYCLES)
+    held = numpy.where(inside, numpy.asarray(x2, dtype=float)[numpy.clip(own, 0, transfer.CYCLES - 1)], 0.0)
+    strobe = square(time - 15e-9, PERIOD)
     done = numpy.where(cycle >= end, VDD, 0.0)
     value = transfer.decimate(bits) if word is None else word
     return {
@@ -54,6 +64,8 @@ def conversion_waves(bits, word=None, ivdd=-5e-6, ivref=-0.3e-6, lead=4):
         "word": numpy.where(cycle >= end, float(value), 0.0),
         "ivdd": numpy.full_like(time, ivdd),
         "ivref": numpy.full_like(time, ivref),
+        "strobe": strobe,
+        "x2": held,
     }
 
 
@@ -177,6 +189,88 @@ def test_word_error_is_seen(tmp_path, capsys):
     assert "word_error = 3" in out
 
 
+def test_decisions_follow_x2():
+    generator = numpy.random.default_rng(11)
+    bits = list(generator.integers(0, 2, transfer.CYCLES))
+    strobes, x2, read = measure.decisions(conversion_waves(bits), VDD / 2)
+    assert len(strobes) == transfer.CYCLES
+    assert list(read.astype(int)) == bits
+    assert measure.decision_errors(x2, read) == (0, 0)
+
+
+def test_wrong_decisions_are_counted():
+    bits = [1, 0] * 128
+    x2 = 5e-3 * (2 * numpy.array(bits) - 1)
+    x2[[3, 100, 255]] *= -1
+    x2[[7, 8]] = [0.2e-3, -0.3e-3]
+    _, values, read = measure.decisions(conversion_waves(bits, x2=x2), VDD / 2)
+    assert measure.decision_errors(values, read) == (3, 2)
+
+
+def test_swapped_sign_is_caught():
+    bits = [1, 1, 0] * 85 + [1]
+    x2 = -5e-3 * (2 * numpy.array(bits) - 1)
+    _, values, read = measure.decisions(conversion_waves(bits, x2=x2), VDD / 2)
+    assert measure.decision_errors(values, read) == (transfer.CYCLES, 0)
+
+
+def test_decision_errors_refuse_unequal_lengths():
+    with pytest.raises(measure.MeasureError):
+        measure.decision_errors([1e-3, -1e-3], [True])
+
+
+def test_decision_errors_printed(tmp_path, capsys):
+    bits = [0, 1] * 128
+    x2 = 5e-3 * (2 * numpy.array(bits) - 1)
+    x2[10] *= -1
+    write_table(tmp_path / "waves.txt", conversion_waves(bits, x2=x2))
+    assert measure.main(["conversion", "--vdd", "1.8", "--file", str(tmp_path / "waves.txt")]) == 0
+    out = capsys.readouterr().out
+    assert out.count("decision_errors = ") == 1
+    assert "decision_errors = 1" in out
+
+
+def powerup_waves(factor1=0.85, factor2=0.9):
+    """A conversion after a 20-cycle hold-off, with both feedback nodes settling geometrically."""
+    table = conversion_waves([1, 0] * 128, lead=18)
+    cycles = table["time"] / PERIOD
+    table["cmfb1"] = 0.6 + 0.2 * factor1 ** cycles
+    table["cmfb2"] = 0.5 - 0.3 * factor2 ** cycles
+    return table
+
+
+def test_convergence_factor():
+    samples = 0.55 + 0.4 * 0.93 ** numpy.arange(12)
+    assert measure.convergence_factor(samples) == pytest.approx(0.93, abs=1e-6)
+    assert measure.convergence_factor(0.7 - 0.1 * 0.5 ** numpy.arange(12)) == pytest.approx(0.5, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.convergence_factor([0.5, 0.6])
+    with pytest.raises(measure.MeasureError):
+        measure.convergence_factor([0.5] * 10)
+
+
+def test_powerup_figures():
+    table = powerup_waves()
+    word = transfer.decimate([1, 0] * 128)
+    volts = transfer.word_to_volts(word) + 5 * transfer.LSB
+    figures = measure.powerup_figures(table, VDD / 2, volts)
+    assert figures["word"] == word
+    assert figures["error_lsb"] == -5
+    assert figures["decision_errors"] == 0
+    assert figures["cmfb1_factor"] == pytest.approx(0.85, abs=1e-4)
+    assert figures["cmfb2_factor"] == pytest.approx(0.9, abs=1e-4)
+    release, end = 20, 20 + transfer.CYCLES
+    assert figures["cmfb1_offset_mv"] == pytest.approx(200 * (0.85 ** release - 0.85 ** end), rel=0.02)
+    assert figures["cmfb2_offset_mv"] == pytest.approx(-300 * (0.9 ** release - 0.9 ** end), rel=0.02)
+
+
+def test_powerup_without_feedback_node_fails(tmp_path):
+    table = powerup_waves()
+    del table["cmfb2"]
+    write_table(tmp_path / "waves.txt", table)
+    assert measure.main(["powerup", "--vdd", "1.8", "--file", str(tmp_path / "waves.txt")]) == 1
+
+
 def test_supply_power():
     table = conversion_waves([0] * 256, ivdd=-5e-6, ivref=-0.3e-6)
     power = measure.supply_power(table, 1.8, 0.9, 1e-4, 5e-4)
@@ -229,10 +323,11 @@ def test_repeated_time_is_merged_and_backward_time_fails(tmp_path):
 
 
 def test_missing_column_fails(tmp_path):
-    table = conversion_waves([1, 0] * 128)
-    del table["bit"]
-    write_table(tmp_path / "waves.txt", table)
-    assert measure.main(["conversion", "--vdd", "1.8", "--file", str(tmp_path / "waves.txt")]) == 1
+    for name in ("bit", "x2", "strobe"):
+        table = conversion_waves([1, 0] * 128)
+        del table[name]
+        write_table(tmp_path / "waves.txt", table)
+        assert measure.main(["conversion", "--vdd", "1.8", "--file", str(tmp_path / "waves.txt")]) == 1
 
 
 def test_no_supply_fails(tmp_path, monkeypatch):
