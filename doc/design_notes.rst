@@ -177,6 +177,18 @@ are schematic simulations unless a note says otherwise.
      - P2B rises one gate ahead of P2 in clockgen, so the PMOS switches open first.
      - The settling bench reads the end value 5 ns before P2 falls and prints the kick as a comment.
      - settling, tt
+   * - Taking the asynchronous reset off acc1 and acc2 gave 230 cells and 2,537 transistors, more
+       than before
+     - The kit has no falling-edge flip-flop without reset, so each of the 25 accumulator registers was
+       mapped to a dfxtp_1 with its own clock inverter.
+     - Synthesis merges the identical inverters after flip-flop mapping, so the 25 registers share one
+       inverted clock. The netlist has 212 cells and 2,454 transistors, and a test bounds it at 2,460.
+     - synthesis, make gate-test
+   * - The gate-level testbench could not read the hold-off length
+     - The synthesized netlist keeps no module parameters.
+     - The RTL testbench reads HOLDOFF_CYCLES from the design, and the gate test is compiled with the
+       value that make takes from the RTL.
+     - make rtl-test, make gate-test
 
 5. Loop and benches
 ===================
