@@ -529,8 +529,144 @@ def draw_sampler1(canvas, devices, ports):
     return array_width, array_y + array_height
 
 
+def draw_mim_row(canvas, caps, x0, y0):
+    """Single MIM units side by side, each with a two-slot lane at its right."""
+    falling = []
+    x = x0
+    top = y0
+    for device in caps:
+        side = device.value("w")
+        if abs(side - device.value("l")) > 1e-6:
+            raise SystemExit(f"{device.name}: square MIM units only")
+        plate = mim_unit(canvas, x, y0, side)
+        lane = x + plate + 1.3
+        ym = y0 + plate / 2
+        canvas.box("met3", x + plate - 0.1, ym - 1.0, lane + 0.5, ym - 0.5)
+        falling.append((device.nets[1], lane + 0.25, ym - 0.5, "met3", 0.5))
+        canvas.box("met4", x + plate - 0.6, ym + 0.5, lane + 1.5, ym + 1.0)
+        falling.append((device.nets[0], lane + 1.25, ym + 1.0, "met4", 0.5))
+        x = lane + 1.5 + 1.3
+        top = max(top, y0 + plate)
+    return falling, x, top
+
+
+# ----------------------------------------------------------------------------
+# High-resistance poly
+# ----------------------------------------------------------------------------
+# A resistor is a serpentine of straight segments joined by local
+# interconnect at alternate ends, so that both terminals sit at the top.
+
+RES_SEGMENTS = 20
+RES_PITCH = 1.50
+RES_HEAD = 2.16
+
+
+def res_width(device):
+    return RES_SEGMENTS * RES_PITCH + UNIT_GAP
+
+
+def draw_res(canvas, device, x0):
+    width = device.value("w")
+    body = device.value("l") / RES_SEGMENTS
+    height = body + 2 * (RES_HEAD - 0.08)
+    columns = []
+    for k in range(RES_SEGMENTS):
+        x = x0 + 0.5 + k * RES_PITCH
+        canvas.box("poly", x, 0, x + width, height)
+        canvas.box("polyres", x, RES_HEAD - 0.08, x + width, height - RES_HEAD + 0.08)
+        for y in (0.0, height - RES_HEAD):
+            xm = x + width / 2
+            canvas.box("licon", xm - 0.095, y + 0.08, xm + 0.095, y + 2.08)
+            canvas.box("li", x, y, x + width, y + RES_HEAD)
+            canvas.cuts("mcon", xm - 0.085, y + 0.09, xm + 0.085, y + 2.07, 0.17, 0.19)
+            canvas.box("met1", x + 0.05, y + 0.03, x + width - 0.05, y + RES_HEAD - 0.03)
+        if k + 1 < RES_SEGMENTS:
+            y = 0.0 if k % 2 == 0 else height - RES_HEAD
+            canvas.box("li", x, y, x + RES_PITCH + width, y + 0.6)
+    canvas.box("rpm", x0 + 0.5 - 0.46, -0.2,
+               x0 + 0.5 + (RES_SEGMENTS - 1) * RES_PITCH + width + 0.46, height + 0.2)
+    canvas.box("psdm", x0 + 0.5 - 0.11, -0.11,
+               x0 + 0.5 + (RES_SEGMENTS - 1) * RES_PITCH + width + 0.11, height + 0.11)
+    canvas.box("npc", x0 + 0.5 - 0.095, -0.095,
+               x0 + 0.5 + (RES_SEGMENTS - 1) * RES_PITCH + width + 0.095, height + 0.095)
+    first = x0 + 0.5 + width / 2
+    last = x0 + 0.5 + (RES_SEGMENTS - 1) * RES_PITCH + width / 2
+    start = height - RES_HEAD + 0.03
+    columns.append((device.nets[0], first, start))
+    columns.append((device.nets[1], last, start))
+    return columns, x0 + res_width(device), height
+
+
+# ----------------------------------------------------------------------------
+# ota1
+# ----------------------------------------------------------------------------
+# One row, mirrored about the input quad so that both halves see the same
+# neighbours and the same wiring. "dummy:NAME" draws a copy of NAME with
+# every terminal on its body supply.
+
+OTA_ROW = [
+    r"xsw1a\..*", r"xsw2a\..*", r"xsw1b\..*", r"xsw2b\..*",
+    r"xmsnkp.*", r"xmbp.*", r"xmidlp.*", r"xmfolp.*", r"xmoutp.*",
+    r"xrhp1",
+    r"xmref", r"xmcopy",
+    r"dummy:xmldpn", r"xmldpn", r"xmldpp", r"xmldnn", r"xmldnp", r"dummy:xmldnp",
+    r"dummy:xminp", r"xminp", r"xminn", r"dummy:xminn",
+    r"dummy:xmtail1", r"xmtail1", r"xmtail2", r"xmtail3", r"xmunit",
+    r"xmtail4", r"xmtail5", r"xmtail6", r"dummy:xmtail6",
+    r"xrhp2",
+    r"xmoutn.*", r"xmfoln.*", r"xmidln.*", r"xmbn.*", r"xmsnkn.*",
+    r"xsw2d\..*", r"xsw1d\..*", r"xsw2c\..*", r"xsw1c\..*",
+]
+
+OTA_CAPS = [r"xcrfp", r"xcsnp", r"xchp1", r"xcdv1", r"xccp",
+            r"xccn", r"xcdv2", r"xchp2", r"xcsnn", r"xcrfn"]
+
+OTA_TRACKS = ["VSS", "VDD", "IBIAS", "vbn", "tail", "INP", "INN", "d1p", "d1n",
+              "folp", "foln", "OUTP", "OUTN", "cmfb", "gb1", "gb2", "VCM",
+              "rbp", "rtp", "rbn", "rtn", "P1", "P1B", "P2", "P2B"]
+
+
+def ota_row(devices):
+    by_name = {d.name: d for d in devices}
+    row = []
+    for pattern in OTA_ROW:
+        if pattern.startswith("dummy:"):
+            template = by_name.get(pattern[6:])
+            if template is None:
+                continue
+            polarity = KINDS[template.model][0]
+            supply = "VSS" if polarity == "n" else "VDD"
+            row.append(Device(f"dummy_{template.name}", template.model, [supply] * 4,
+                              dict(template.params)))
+            continue
+        for device in devices:
+            if device not in row and re.fullmatch(pattern, device.name):
+                row.append(device)
+    row += [d for d in devices if d not in row]
+    return row
+
+
 def draw_ota1(canvas, devices, ports):
-    raise SystemExit("ota1: placement not written yet")
+    mos = [d for d in devices if d.model in KINDS or d.model.startswith("sky130_fd_pr__res")]
+    caps = ordered([d for d in devices if d.model == "sky130_fd_pr__cap_mim_m3_1"], OTA_CAPS)
+    row = ota_row(mos)
+
+    columns = []
+    x = 0.0
+    top = 0.0
+    for device in row:
+        if device.model.startswith("sky130_fd_pr__res"):
+            more, x, height = draw_res(canvas, device, x)
+        else:
+            more, x, height = draw_mos(canvas, device, x)
+        columns += more
+        top = max(top, height)
+
+    channel_base = top + 0.8
+    channel_top = channel_base + 0.5 + (len(OTA_TRACKS) + 4) * TRACK_PITCH + 0.5
+    falling, cap_end, cap_top = draw_mim_row(canvas, caps, 0.0, snap(channel_top + 1.5))
+    route_channel(canvas, OTA_TRACKS, columns, falling, channel_base, ports)
+    return max(x, cap_end), cap_top
 
 
 # ----------------------------------------------------------------------------
