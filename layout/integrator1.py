@@ -298,10 +298,23 @@ TRACK = 0.30
 TRACK_PITCH = 0.60
 
 
-def route_channel(canvas, order, rising, falling, y_base, ports):
-    nets = [net for net in order if any(n == net for n, *_ in rising + falling)]
-    nets += sorted({n for n, *_ in rising + falling} - set(nets))
-    tracks = {net: y_base + 0.5 + i * TRACK_PITCH for i, net in enumerate(nets)}
+def assign_tracks(order, nets, y_base):
+    """Track heights in the written order; None leaves an empty track as a gap."""
+    slots = []
+    for net in order:
+        if net is None:
+            if slots and slots[-1] is not None:
+                slots.append(None)
+        elif net in nets:
+            slots.append(net)
+    slots += sorted(set(nets) - set(slots))
+    while slots and slots[-1] is None:
+        slots.pop()
+    tracks = {net: y_base + 0.5 + i * TRACK_PITCH for i, net in enumerate(slots) if net}
+    return tracks, y_base + 0.5 + len(slots) * TRACK_PITCH + 0.5
+
+
+def draw_channel(canvas, tracks, rising, falling, ports):
     span = {}
 
     for net, x, start in rising:
@@ -323,7 +336,12 @@ def route_channel(canvas, order, rising, falling, y_base, ports):
         if net in ports:
             canvas.label(net, min(xs) - 0.1, y)
 
-    return tracks, y_base + 0.5 + len(nets) * TRACK_PITCH + 0.5
+
+def route_channel(canvas, order, rising, falling, y_base, ports):
+    nets = {n for n, *_ in rising + falling}
+    tracks, top = assign_tracks(order, nets, y_base)
+    draw_channel(canvas, tracks, rising, falling, ports)
+    return tracks, top
 
 
 def place_row(canvas, devices, x0):
@@ -600,57 +618,79 @@ def draw_res(canvas, device, x0):
 # ----------------------------------------------------------------------------
 # ota1
 # ----------------------------------------------------------------------------
-# One row, mirrored about the input quad so that both halves see the same
-# neighbours and the same wiring. "dummy:NAME" draws a copy of NAME with
-# every terminal on its body supply.
+# Two rows, each mirrored about its centre so that both halves see the same
+# neighbours and the same wiring. The lower row holds the input quad, the
+# idle and burst sinks and the resistors, the upper row the loads, the tail
+# mirror, the output stage and the common-mode switches. "dummy:NAME" draws
+# a copy of NAME with every terminal on its body supply, and SPLIT draws a
+# device as equal parallel halves for the common-centroid quad.
 
-OTA_ROW = [
-    r"xsw1a\..*", r"xsw2a\..*", r"xsw1b\..*", r"xsw2b\..*",
-    r"xmsnkp.*", r"xmbp.*", r"xmidlp.*", r"xmfolp.*", r"xmoutp.*",
-    r"xrhp1",
-    r"xmref", r"xmcopy",
-    r"dummy:xmldpn", r"xmldpn", r"xmldpp", r"xmldnn", r"xmldnp", r"dummy:xmldnp",
-    r"dummy:xminp", r"xminp", r"xminn", r"dummy:xminn",
-    r"dummy:xmtail1", r"xmtail1", r"xmtail2", r"xmtail3", r"xmunit",
-    r"xmtail4", r"xmtail5", r"xmtail6", r"dummy:xmtail6",
-    r"xrhp2",
-    r"xmoutn.*", r"xmfoln.*", r"xmidln.*", r"xmbn.*", r"xmsnkn.*",
-    r"xsw2d\..*", r"xsw1d\..*", r"xsw2c\..*", r"xsw1c\..*",
+SPLIT = {"xminp": 2, "xminn": 2}
+
+OTA_ROWS = [
+    [r"xrhp1", r"xmbp1", r"xmbp2", r"xmidlp.*",
+     r"dummy:xminp", r"xminp_a", r"xminn_a", r"xminn_b", r"xminp_b", r"dummy:xminn",
+     r"xmidln.*", r"xmbn2", r"xmbn1", r"xrhp2"],
+    [r"xsw1a\..*", r"xsw2a\..*", r"xsw1b\..*", r"xsw2b\..*", r"xmsnkp.*",
+     r"xmfolp", r"xmoutp", r"xmref",
+     r"dummy:xmldpn", r"xmldpn", r"xmldpp", r"xmldnn", r"xmldnp", r"dummy:xmldnp",
+     r"dummy:xmtail1", r"xmtail1", r"xmtail2", r"xmtail3", r"xmunit",
+     r"xmtail4", r"xmtail5", r"xmtail6", r"dummy:xmtail6",
+     r"xmcopy", r"xmoutn", r"xmfoln", r"xmsnkn.*",
+     r"xsw2d\..*", r"xsw1d\..*", r"xsw2c\..*", r"xsw1c\..*"],
 ]
 
 OTA_CAPS = [r"xcrfp", r"xcsnp", r"xchp1", r"xcdv1", r"xccp",
             r"xccn", r"xcdv2", r"xchp2", r"xcsnn", r"xcrfn"]
 
-OTA_TRACKS = ["VSS", "VDD", "IBIAS", "vbn", "tail", "INP", "INN", "d1p", "d1n",
-              "folp", "foln", "OUTP", "OUTN", "cmfb", "gb1", "gb2", "VCM",
-              "rbp", "rtp", "rbn", "rtn", "P1", "P1B", "P2", "P2B"]
+# Empty tracks keep the clocks and burst gates away from the quiet nets
+OTA_TRACKS = ["VSS", None, "gb1", "gb2", None, "P1", "P1B", "P2", "P2B", None,
+              "VCM", "rbp", "rtp", "rbn", "rtn", None, "VDD", None, "cmfb", None,
+              "OUTP", "OUTN", None, "folp", "foln", None, "d1p", "d1n", None,
+              "IBIAS", "vbn", None, "tail", "INP", "INN"]
 
 
-def ota_row(devices):
-    by_name = {d.name: d for d in devices}
-    row = []
-    for pattern in OTA_ROW:
-        if pattern.startswith("dummy:"):
-            template = by_name.get(pattern[6:])
-            if template is None:
-                continue
-            polarity = KINDS[template.model][0]
-            supply = "VSS" if polarity == "n" else "VDD"
-            row.append(Device(f"dummy_{template.name}", template.model, [supply] * 4,
-                              dict(template.params)))
+def split(devices):
+    result = []
+    for device in devices:
+        parts = SPLIT.get(device.name, 1)
+        if parts == 1:
+            result.append(device)
             continue
-        for device in devices:
-            if device not in row and re.fullmatch(pattern, device.name):
-                row.append(device)
-    row += [d for d in devices if d not in row]
-    return row
+        for k in range(parts):
+            params = dict(device.params)
+            params["w"] = device.value("w") / parts
+            result.append(Device(f"{device.name}_{chr(97 + k)}", device.model, device.nets, params))
+    return result
 
 
-def draw_ota1(canvas, devices, ports):
-    mos = [d for d in devices if d.model in KINDS or d.model.startswith("sky130_fd_pr__res")]
-    caps = ordered([d for d in devices if d.model == "sky130_fd_pr__cap_mim_m3_1"], OTA_CAPS)
-    row = ota_row(mos)
+def ota_rows(devices):
+    by_name = {d.name: d for d in devices}
+    rows = []
+    used = set()
+    for patterns in OTA_ROWS:
+        row = []
+        for pattern in patterns:
+            if pattern.startswith("dummy:"):
+                template = by_name.get(pattern[6:]) or by_name.get(pattern[6:] + "_a")
+                if template is None:
+                    continue
+                polarity = KINDS[template.model][0]
+                supply = "VSS" if polarity == "n" else "VDD"
+                row.append(Device(f"dummy_{template.name}", template.model, [supply] * 4,
+                                  dict(template.params)))
+                continue
+            for device in devices:
+                if device.name not in used and re.fullmatch(pattern, device.name):
+                    row.append(device)
+                    used.add(device.name)
+        rows.append(row)
+    rows[-1] += [d for d in devices if d.name not in used]
+    return rows
 
+
+def draw_device_row(canvas, row, y):
+    canvas.dy = y
     columns = []
     x = 0.0
     top = 0.0
@@ -659,14 +699,46 @@ def draw_ota1(canvas, devices, ports):
             more, x, height = draw_res(canvas, device, x)
         else:
             more, x, height = draw_mos(canvas, device, x)
-        columns += more
+        columns += [(net, cx, start + y) for net, cx, start in more]
         top = max(top, height)
+    canvas.dy = 0.0
+    return columns, x, y + top
 
-    channel_base = top + 0.8
-    channel_top = channel_base + 0.5 + (len(OTA_TRACKS) + 4) * TRACK_PITCH + 0.5
+
+def draw_ota1(canvas, devices, ports):
+    active = split([d for d in devices if d.model in KINDS or d.model.startswith("sky130_fd_pr__res")])
+    caps = ordered([d for d in devices if d.model == "sky130_fd_pr__cap_mim_m3_1"], OTA_CAPS)
+    lower, upper = ota_rows(active)
+
+    # lower row and its channel
+    lower_columns, lower_end, lower_top = draw_device_row(canvas, lower, 0.0)
+    lower_nets = {n for n, *_ in lower_columns}
+
+    # upper row, its channel and the capacitors
+    upper_y = 0.0
+    probe_tracks, probe_top = assign_tracks(OTA_TRACKS, lower_nets, lower_top + 0.8)
+    upper_y = snap(probe_top + 1.0)
+    upper_columns, upper_end, upper_top = draw_device_row(canvas, upper, upper_y)
+    channel_base = upper_top + 0.8
+    upper_nets = {n for n, *_ in upper_columns} | {n for d in caps for n in d.nets}
+    upper_tracks, channel_top = assign_tracks(OTA_TRACKS, upper_nets, channel_base)
     falling, cap_end, cap_top = draw_mim_row(canvas, caps, 0.0, snap(channel_top + 1.5))
-    route_channel(canvas, OTA_TRACKS, columns, falling, channel_base, ports)
-    return max(x, cap_end), cap_top
+
+    # third-metal links between the channels, placed clear of the capacitor lanes
+    taken = [x for _, x, *_ in falling]
+    lower_falling = []
+    for net in sorted(lower_nets & upper_nets, key=OTA_TRACKS.index):
+        xs = sorted(x for n, x, _ in lower_columns + upper_columns if n == net)
+        x = snap(xs[len(xs) // 2])
+        while any(abs(x - other) < 1.0 for other in taken):
+            x = snap(x + 0.5)
+        taken.append(x)
+        lower_falling.append((net, x, probe_tracks[net], "met3", 0.5))
+        falling.append((net, x, probe_tracks[net], "met3", 0.5))
+
+    draw_channel(canvas, probe_tracks, lower_columns, lower_falling, ports - upper_nets)
+    draw_channel(canvas, upper_tracks, upper_columns, falling, ports)
+    return max(lower_end, upper_end, cap_end), cap_top
 
 
 # ----------------------------------------------------------------------------
