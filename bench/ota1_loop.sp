@@ -142,6 +142,10 @@ let ola = db((v(oap)-v(oan))/(v(gap)-v(gan)))
 meas ac gbwa when ola=0 fall=1
 let olb = db((v(obp)-v(obn))/(v(gbp)-v(gbn)))
 meas ac gbwb when olb=0 fall=1
+let olc = db((v(ocp)-v(ocn))/(v(gcp)-v(gcn)))
+let old = db((v(odp)-v(odn))/(v(gdp)-v(gdn)))
+let ole = db((v(oep)-v(oen))/(v(gep)-v(gen)))
+let olf = db((v(ofp)-v(ofn))/(v(gfp)-v(gfn)))
 
 * current injection
 alter @vpa[acmag] = 0
@@ -244,6 +248,14 @@ let swbot = pmd
 if pmf < swbot
   let swbot = pmf
 end
+let gaintop = ac1.olc[0]
+if ac1.ole[0] < gaintop
+  let gaintop = ac1.ole[0]
+end
+let gainbot = ac1.old[0]
+if ac1.olf[0] < gainbot
+  let gainbot = ac1.olf[0]
+end
 
 echo "pm_deg = $&pma"
 echo "pm_deg = $&pmb"
@@ -252,6 +264,8 @@ echo "gbw_mhz = $&gbwa"
 echo "gbw_mhz = $&gbwb"
 echo "pm_swing_deg = $&swtop"
 echo "pm_swing_deg = $&swbot"
+echo "gain_swing_db = $&gaintop"
+echo "gain_swing_db = $&gainbot"
 .endc
 
 .end
