@@ -229,3 +229,35 @@ are schematic simulations unless a note says otherwise.
      - The measurement merges equal times and refuses only time that runs backwards, with a test for
        both.
      - offset, tt, samples 6 and 10
+   * - With corners every 2 or 4 ns, or a smooth sine of 2.4 to 8 ns period in place of the flat
+       source, 1 to 3 of 41 decisions at tt went wrong, at 4 to 160 mV of x2'
+     - The step that crossed the strobe's edge was 0.6 ns or more, and trapezoidal integration rang
+       on STROBE, so the comparator resolved the ringing. The sine's curvature did not hold the step
+       below 1.2 ns. Gear integration took 256 to 299 timepoints a cycle and still erred.
+     - The corners stay 1 ns apart, which holds the step at the strobe to 0.3 ns, but span only 11 to
+       29 ns after the edge. The strobe rises at 13.3 to 13.9 ns at fast_hot, 16.8 to 18.3 ns at tt
+       and 24.4 to 25.7 ns at slow_cold. A 60-cycle section then takes 251 timepoints a cycle
+       against 279, and 8.6% fewer iterations, with no wrong decision at tt or slow_cold.
+     - 60-cycle sections of the dc_transfer loop at +0.6 V, every corner
+   * - One decision at x2' = -1.34 mV went wrong with steps of 0.04 ns across the strobe
+     - The loop benches run at the default reltol of 1e-3, where the comparator's regeneration nodes
+       converge only to about 1.8 mV.
+     - decision_errors ignores decisions within 2 mV of zero. Stepping faults showed 12 to 200 mV.
+     - 60-cycle section at +0.6 V, slow_cold
+   * - At fast_hot one decision at 166 mV went wrong in the second integrating cycle, and integrator 2
+       then held x2' near 0.8 V for six cycles
+     - From the benches' DC operating point, ota2's common-mode feedback node starts at 1.20 V and
+       converges by 0.944 a cycle toward 0.55 V, so it is still 0.17 V off when RSTINT falls after the
+       16-cycle hold-off and two reset cycles. The output common mode of integrator 2 falls to 0.13 V
+       in the first integrating cycle, below the comparator's input range. The same deck with a
+       64-cycle hold-off starts as at tt.
+     - Open, and listed as pending.
+     - 60-cycle and 110-cycle sections at +0.6 V, fast_hot
+   * - The power-up run at fast_hot gave 18 wrong decisions in one conversion, at up to 362 mV, while
+       its word was right
+     - BIT changed back 0.8 ns before the falling CLK edge crossed mid-supply, 27 times in 274
+       cycles. The decimator counted the changed value and the DAC used it, so the word stayed right.
+       The clock of this bench comes from a kit buffer through 1 kOhm, with a sharper edge than the
+       harness's 5 ns source, which showed no such change in its sections.
+     - Open, and listed as pending.
+     - make powerup, 1 us ramp, fast_hot
