@@ -295,7 +295,7 @@ def draw_mos(canvas, device, x0):
 # above. Every wire ends on its own net's track.
 
 TRACK = 0.30
-TRACK_PITCH = 0.60
+TRACK_PITCH = 0.90
 
 
 def assign_tracks(order, nets, y_base):
@@ -373,11 +373,13 @@ def ordered(devices, names):
 # Each unit is a square of capm over its own third-metal bottom plate, with
 # its top plate on fourth metal. Active units reach the channel through the
 # lane right of their column, bottom plates on third metal in the two inner
-# slots and top plates on fourth metal in the two outer ones. Dummies tie
+# slots and top plates on fourth metal in the two outer ones. Slots are 2 um
+# apart to halve the coupling between the two summing nodes. Dummies tie
 # both plates to the fifth-metal ring, which reaches VSS.
 
 MIM_ENCLOSURE = 0.20
-LANE = 6.10
+LANE = 9.10
+SLOT = 2.00
 ROW_GAP = 3.20
 
 
@@ -433,12 +435,12 @@ def draw_mim_array(canvas, grid, side, x0, y0):
             lane = x + plate + 1.3
             inner = len(active_rows) - 1 - slot
             # bottom plate on third metal
-            xs = lane + inner * 1.0 + 0.25
+            xs = lane + inner * SLOT + 0.25
             ym = y + plate / 2 - 3.0
             canvas.box("met3", x + plate - 0.1, ym - 0.25, xs + 0.25, ym + 0.25)
             falling.append((bottom, xs, ym + 0.25, "met3", 0.5))
             # top plate on fourth metal
-            xs = lane + (len(active_rows) + inner) * 1.0 + 0.25
+            xs = lane + (len(active_rows) + inner) * SLOT + 0.25
             ym = y + plate / 2 + 3.0
             canvas.box("met4", x + plate - 0.6, ym - 0.25, xs + 0.25, ym + 0.25)
             falling.append((top, xs, ym + 0.25, "met4", 0.5))
