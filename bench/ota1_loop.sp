@@ -12,13 +12,20 @@
 * point. It is far below the band of interest and carries no differential
 * signal.
 
+* The DC paths feed back the differential output only and hold the summing
+* nodes' common mode at VREF, as the reset's charge does in the loop. Tied
+* straight to the outputs, they let ss at 0 C settle on a second operating
+* point with the input pair off and every output near 0.4 V.
+
 * P1: hold on Ch1, Cs1 tops shorted and off the summing nodes, Cs2 sampling
 .subckt hold VDD VSS VREF SUMP SUMN GP GN OUTP OUTN P1 P1B P2 P2B IBIAS
 xdut    VDD VSS GP GN OUTP OUTN VREF IBIAS P1 P1B P2 P2B ota1
 xchp    SUMP  OUTN  sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xchn    SUMN  OUTP  sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-rdcp    SUMP  OUTN  10g
-rdcn    SUMN  OUTP  10g
+bfbp    fbp   VSS   v = v(VREF) + (v(OUTN) - v(OUTP))/2
+bfbn    fbn   VSS   v = v(VREF) + (v(OUTP) - v(OUTN))/2
+rdcp    SUMP  fbp   10g
+rdcn    SUMN  fbn   10g
 csump   SUMP  VSS   15f
 csumn   SUMN  VSS   15f
 xcs2p   OUTP  top2  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -35,8 +42,10 @@ rsrv    srv   xdut.cmfb 1g
 xdut    VDD VSS GP GN OUTP OUTN VREF IBIAS P1 P1B P2 P2B ota1
 xchp    SUMP  OUTN  sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xchn    SUMN  OUTP  sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-rdcp    SUMP  OUTN  10g
-rdcn    SUMN  OUTP  10g
+bfbp    fbp   VSS   v = v(VREF) + (v(OUTN) - v(OUTP))/2
+bfbn    fbn   VSS   v = v(VREF) + (v(OUTP) - v(OUTN))/2
+rdcp    SUMP  fbp   10g
+rdcn    SUMN  fbn   10g
 xcs1p   SUMP  VREF  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcs1n   SUMN  VSS   sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 csump   SUMP  VSS   15f
