@@ -261,3 +261,103 @@ are schematic simulations unless a note says otherwise.
        harness's 5 ns source, which showed no such change in its sections.
      - Open, and listed as pending.
      - make powerup, 1 us ramp, fast_hot
+
+6. Layout
+=========
+
+sampler1 and ota1 are drawn by one klayout.db script, ``make layout``, which reads the device list
+and sizes from the two schematics and places each device by its instance name, so that a resize
+needs only a rerun. The kit's KLayout device library cannot run here, so the script draws every
+device itself from diffusion, poly, implants, wells, contacts and metals, the MIM units from third
+metal, capm and fourth metal, and each high-resistance poly resistor as a serpentine of 20 straight
+segments of 27 um joined by local interconnect. Every terminal rises on first metal into a channel
+with one second-metal track a net, capacitor plates fall into it on third and fourth metal, and each
+port is labelled on its track. VSS is the only substrate tap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 16 46
+
+   * - Cell
+     - Drawn size (um)
+     - Area (um2)
+     - Arrangement
+   * - sampler1
+     - 213.9 x 154.4
+     - 33,024
+     - Two Cs1 and eight Ch1 units in a common-centroid 2 by 5 block inside a ring of 18 dummy units,
+       both plates of each dummy on VSS through a fifth-metal ring. One row of switches under the
+       channel, and a row of 14 decoupling devices below it.
+   * - ota1
+     - 201.5 x 107.2
+     - 21,611
+     - Two rows, each mirrored about its centre. The input pair is an ABBA quad of half-width
+       devices with a dummy at each end, the four loads sit as pn, pp, nn, np between dummies, and
+       the tail units are interleaved about the mirror's unit device. Capacitors lie in a row above
+       the upper channel.
+
+DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass on both cells, with the
+schematics' estimated wire loads left out, since LVS refuses ideal elements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Run
+   * - 500 capm.11 errors on the first sampler1 array
+     - Third-metal lane wires passed 0.9 um from the capm of the next unit, and the rule asks 1.34 um
+       from unrelated third metal. The dummy tabs sat as close to the row above.
+     - Lanes start 1.3 um from each plate and the rows are 3.2 um apart.
+     - drc, sampler1
+   * - The extracted first integrator settled in 1.02 and 1.88 us at tt, against 0.82 and 0.65 us on
+       the schematic
+     - ota1 was drawn as one row 386 um long, so cmfb carried 207 fF of wiring, with 56 fF to OUTN and
+       37 fF to OUTP, and d1p, d1n, folp and foln each carried 60 to 90 fF against the 10 fF estimates.
+     - ota1 in two mirrored rows of 200 um, with empty tracks between the clock, bias and signal
+       groups. cmfb fell to 103 fF with 19.7 and 19.4 fF to the outputs, and settling at tt to 1.14
+       and 1.43 us.
+     - settling, tt, extracted
+   * - The summing nodes coupled by 33 fF and the outputs by 29 fF in sampler1
+     - Their lane wires ran side by side, 0.5 um apart, over the height of the array.
+     - Lane slots 2 um apart and a 0.9 um track pitch, which gave 22 and 18 fF.
+     - pex, sampler1
+
+The settling row cannot be judged on the extraction by the sign-off run yet, because its bench also
+holds bias, ota2, sampler2 and clockgen, which are not drawn. The table below gives the settling bench
+with the extracted sampler1 and ota1 and the other blocks as schematics, from ``signoff run`` on a
+configuration equal to the committed one with the wire-load lines removed from copies of the two
+schematics, on 23 December 2026 with two cores at a load near 4.6. The three corners took 233 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - settling.settle_us, 0.8 V step and 1.575 V packet
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Extracted sampler1 and ota1
+     - 1.426, 1.139
+     - 1.614, 1.674 (missed)
+     - no value
+   * - Extracted ota1 alone
+     - not run
+     - 1.469, 1.893 (missed)
+     - not run
+   * - Extracted sampler1 alone
+     - not run
+     - 1.438, 1.841 (missed)
+     - not run
+   * - Schematic with wire-load estimates
+     - not run
+     - 1.331, 1.382
+     - not run
+
+At fast_hot the bench stops at its own check, since the extracted 0.8 V step reads 0.759 V, 5.1% low,
+against a 5% tolerance. The step reads 0.777 V on the schematic at slow_cold and 0.766 V extracted,
+and the extracted sampler1 alone gives 0.772 V, so about half of the shortfall comes from the array
+and half from the schematic itself. The settling time moves by up to 0.5 us between these cases in no
+single direction, because it is the last crossing of a 0.02% band by a slowly ringing tail.
