@@ -345,11 +345,11 @@ schematics, on 23 December 2026 with two cores at a load near 4.6. The three cor
      - no value
    * - Extracted ota1 alone
      - not run
-     - 1.469, 1.893 (missed)
+     - 1.893, 1.469 (missed)
      - not run
    * - Extracted sampler1 alone
      - not run
-     - 1.438, 1.841 (missed)
+     - 1.841, 1.438 (missed)
      - not run
    * - Schematic with wire-load estimates
      - not run
