@@ -296,6 +296,16 @@ def run_offset(arguments, table, level):
     show("offset_mv", transfer.word_to_volts(read[0]) * 1e3)
 
 
+def run_convert(arguments, table, level):
+    done, read = words(table, level)
+    if len(read) != 1:
+        raise MeasureError(f"{len(read)} words, not one")
+    word = read[0]
+    print(f"input {arguments.input:+.4f} V  word {word}  code {transfer.word_to_code(word)}"
+          f"  reads {transfer.word_to_volts(word):+.5f} V")
+    show("error_lsb", float(abs(transfer.word_to_code(word) - transfer.volts_to_code(arguments.input))))
+
+
 def run_conversion(arguments, table, level):
     done, read = words(table, level)
     if len(read) != 1:
@@ -320,7 +330,7 @@ def run_powerup(arguments, table, level):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure")
-    parser.add_argument("bench", choices=("dc_transfer", "offset", "conversion", "powerup"))
+    parser.add_argument("bench", choices=("dc_transfer", "offset", "convert", "conversion", "powerup"))
     parser.add_argument("--inputs", default="-0.6,0,0.6")
     parser.add_argument("--input", type=float, default=0.3)
     parser.add_argument("--vdd", type=float, default=None)
@@ -335,7 +345,8 @@ def main(argv=None):
     path = arguments.file or Path(os.environ.get("SIGNOFF_DIR", ".")) / WAVES
     try:
         table = read_table(path)
-        {"dc_transfer": run_dc_transfer, "offset": run_offset, "conversion": run_conversion,
+        {"dc_transfer": run_dc_transfer, "offset": run_offset, "convert": run_convert,
+         "conversion": run_conversion,
          "powerup": run_powerup}[arguments.bench](
             arguments, table, arguments.vdd / 2)
     except MeasureError as error:

@@ -287,6 +287,24 @@ def test_conversion_command(tmp_path, capsys):
     assert f"power_uw = {6 * 1.8 + 0.9:.6g}" in out
 
 
+def test_convert_prints_word_code_and_volts(tmp_path, capsys):
+    bits = [1, 0] * 128
+    write_table(tmp_path / "waves.txt", conversion_waves(bits))
+    assert measure.main(["convert", "--vdd", "1.8", "--input", "0.0035",
+                         "--file", str(tmp_path / "waves.txt")]) == 0
+    out = capsys.readouterr().out
+    assert "word 16640  code 2059  reads +0.00353 V" in out
+    assert "error_lsb = 0" in out
+
+
+def test_convert_sees_a_swapped_input(tmp_path, capsys):
+    bits = [1, 0] * 128
+    write_table(tmp_path / "waves.txt", conversion_waves(bits))
+    assert measure.main(["convert", "--vdd", "1.8", "--input", "-0.0035",
+                         "--file", str(tmp_path / "waves.txt")]) == 0
+    assert "error_lsb = 22" in capsys.readouterr().out
+
+
 # ---------------------------------------------------------------------------
 # Bad input
 # ---------------------------------------------------------------------------
