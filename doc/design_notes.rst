@@ -253,14 +253,17 @@ are schematic simulations unless a note says otherwise.
        64-cycle hold-off starts as at tt.
      - Open, and listed as pending.
      - 60-cycle and 110-cycle sections at +0.6 V, fast_hot
-   * - The power-up run at fast_hot gave 18 wrong decisions in one conversion, at up to 362 mV, while
-       its word was right
-     - BIT changed back 0.8 ns before the falling CLK edge crossed mid-supply, 27 times in 274
-       cycles. The decimator counted the changed value and the DAC used it, so the word stayed right.
-       The clock of this bench comes from a kit buffer through 1 kOhm, with a sharper edge than the
-       harness's 5 ns source, which showed no such change in its sections.
+   * - The power-up runs at fast_hot gave 6 to 18 wrong decisions a conversion, at up to 362 mV, and
+       the first word after the 1 ms ramp read 42 LSB high
+     - BIT changed 0.8 to 1 ns before the falling CLK edge crossed mid-supply, 27 times in 274 cycles
+       after the 1 us ramp. Mostly the decimator counted the changed value and the DAC used it, but
+       after the 1 ms ramp the decimator once counted the old value (weight 246), so D read 22263
+       against 22017 from BIT. The clock of this bench comes from a kit buffer through 1 kOhm, with a
+       sharper edge than the harness's 5 ns source, whose sections showed no such change. The same
+       1 ms run with a 64-cycle hold-off changed BIT 18 times and happened to count every change
+       as the DAC used it (error 0 LSB).
      - Open, and listed as pending.
-     - make powerup, 1 us ramp, fast_hot
+     - make powerup, 1 us and 1 ms ramps, fast_hot
 
 6. Layout
 =========
