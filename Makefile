@@ -7,11 +7,13 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps test signoff pending conversion clean
+.PHONY: all deps test signoff pending convert conversion clean
 
-all: decimator-netlist cosim
+all: decimator-netlist cosim layout
 
 include mk/logic.mk
+include mk/layout.mk
+include mk/crossings.mk
 -include mk/flow.mk
 
 # ---------------------------------------------------------------------------
@@ -19,7 +21,8 @@ include mk/logic.mk
 # ---------------------------------------------------------------------------
 
 deps:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+	@$(PYTHON) -c "import numpy, pytest, klayout.db" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet numpy pytest klayout
 
 # ---------------------------------------------------------------------------
 # Project tests
@@ -32,26 +35,54 @@ test: deps all rtl-test
 # Sign-off
 # ---------------------------------------------------------------------------
 
-signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+# The configurations run side by side, each with its own share of the cores,
+# and print their logs when done.
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+NPROC                     := $(shell nproc)
+SIGNOFF_CORES_adc         ?= $(if $(filter 1,$(NPROC)),1,$(shell expr $(NPROC) - 1))
+SIGNOFF_CORES_integrator1 ?= 1
+
+.PHONY: $(SIGNOFF_RUNS)
+
+signoff: $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%: all
+	@mkdir -p build
+	@status=0; $(SIGNOFF) run signoff/$*.toml -j $(or $(SIGNOFF_CORES_$*),1) \
+	  > build/signoff-$*.log 2>&1 || status=$$?; \
+	  cat build/signoff-$*.log; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# The whole ADC with the decimator as kit transistors runs for hours, longer
-# than CI allows, so its bench lives in a configuration written here.
-build/conversion/conversion.toml: signoff/adc.toml Makefile
-	mkdir -p $(@D)
-	printf '%s\n' '# written by the Makefile: the conversion bench on top of signoff/adc.toml' \
-	  'include = "signoff/adc.toml"' '' '[[bench]]' 'name    = "conversion"' \
-	  'deck    = "bench/conversion.sp"' \
-	  'post    = "python3 -m model.measure conversion --input=0.3"' 'minutes = 300' > $@
+# ---------------------------------------------------------------------------
+# Conversions
+# ---------------------------------------------------------------------------
 
-conversion: all build/conversion/conversion.toml
-	$(SIGNOFF) sim build/conversion/conversion.toml conversion --corner tt --out build/conversion/run
+# One conversion at tt with the decimator co-simulated, in a few minutes:
+# make convert VIN=0.3
+VIN ?= 0.3
+
+build/convert/convert.sp: bench/offset.sp Makefile
+	mkdir -p $(@D)
+	sed 's/^VIN   vin 0 0$$/VIN   vin 0 $(VIN)/' $< > $@
+	grep -q '^VIN   vin 0 $(VIN)$$' $@
+
+build/convert/convert.toml: signoff/adc.toml Makefile
+	mkdir -p $(@D)
+	printf '%s\n' '# written by the Makefile: one co-simulated conversion on top of signoff/adc.toml' \
+	  'include = "signoff/adc.toml"' '' '[[bench]]' 'name    = "convert"' \
+	  'deck    = "build/convert/convert.sp"' \
+	  'post    = "python3 -m model.measure convert --input=$(VIN)"' > $@
+
+convert: all build/convert/convert.sp build/convert/convert.toml
+	$(SIGNOFF) sim build/convert/convert.toml convert --corner tt --out build/convert/run -j 1
+	@grep -h '^input ' build/convert/run/spec/convert/tt/post.log
+
+# The whole ADC with the decimator as its kit transistors, as in CI
+conversion: all
+	$(SIGNOFF) sim signoff/adc.toml conversion --corner tt --out build/conversion/run -j 1
 
 clean:
 	rm -rf build
