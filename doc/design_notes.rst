@@ -67,8 +67,10 @@ are schematic simulations unless a note says otherwise.
    * - Mismatch samples left the tails, sinks, idle sinks and the bias cell's K device at one draw
      - Copies made with m= share one mismatch draw, so each group varied as a single device.
      - Every copy is its own instance with the same W, L and junction areas (ota1, ota2, bias). The
-       typical figures did not move (ota1 gain 83.86 dB, settling 0.819 and 0.645 us).
-     - ota1_loop, ota2_loop, settling, startup and sampler, tt
+       typical figures did not move (ota1 gain 83.86 dB, settling 0.819 and 0.645 us). With the
+       output stage of the row below, the ten offset samples read 3.20, -1.99, -0.72, 4.19, -2.48,
+       -3.20, 4.85, -2.59, -0.22 and -3.75 mV (3.2 mV rms, 3.15 mV of margin).
+     - ota1_loop, ota2_loop, settling, startup and sampler, tt; offset, tt
    * - Sizing ota1's first-stage loads for matching loses the 80 dB gain row
      - The cross-coupled load leaves a differential conductance of gm(1 - r), where r is the ratio of
        the cross pair to the diodes. With the loads and the input pair both near gm/ID of 17, the
@@ -91,6 +93,22 @@ are schematic simulations unless a note says otherwise.
        settles in 1.148 and 0.914 us at tt and 1.382 us at slow_cold. W = 10 with five sinks drew 4.52
        uA at slow_cold but settled in 1.726 us there, so the budget is still missed by 2.2 uA.
      - settling, tt and slow_cold, schematic variants
+
+   * - ota2 phase margin of 8.7 degrees and gain of 39.9 dB at ss, 1.62 V and 0 C with typical passives
+     - The loop benches tied each summing node to an output through 10 GOhm, so the input common mode
+       followed the output. The operating point then settled with the input pair off, every output
+       near 0.4 V and the common-mode servo at its limit. In the loop the reset's charge holds the
+       summing nodes at VREF, so the state is the bench's own.
+     - The DC paths feed back the differential output only and hold the summing nodes at VREF. Now
+       55.3 and 81.0 degrees and 80.3 dB there, and no figure moved at the sign-off corners.
+     - ota2_loop, crossing ss_cold
+   * - Settling bench refused its 0.8 V step at ff, 1.62 V and 70 C (0.750 V read)
+     - The bench's 5 ns charge edge carries the summing nodes past both rails, and the hot fast
+       junctions take 6% of the charge, beyond the bench's 5% check on the step.
+     - Not repaired. A 50 ns edge kept the charge (0.795 V, settling 1.052 and 0.848 us there) but
+       slowed the 0.8 V case at slow_cold from 1.331 to 1.751 us, over the limit, so the bench keeps
+       the 5 ns edge.
+     - settling, crossing ff_hot_low and slow_cold
 
 3. Samplers and comparator
 ==========================
@@ -364,3 +382,117 @@ against a 5% tolerance. The step reads 0.777 V on the schematic at slow_cold and
 and the extracted sampler1 alone gives 0.772 V, so about half of the shortfall comes from the array
 and half from the schematic itself. The settling time moves by up to 0.5 us between these cases in no
 single direction, because it is the last crossing of a 0.02% band by a slowly ringing tail.
+
+6. Crossings
+============
+
+The block benches were run once, outside CI, at four crossings of the sign-off corners. Each keeps
+the supply and temperature of a sign-off corner and moves one other axis. ``make crossings`` writes
+the configuration into build/ and runs ``signoff sim`` on it. The crossings are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 18 18
+
+   * - Crossing
+     - Process
+     - VDD (V)
+     - Temp (C)
+     - Resistors
+     - Capacitors
+   * - ss_cold
+     - ss
+     - 1.62
+     - 0
+     - typical
+     - typical
+   * - ff_hot_low
+     - ff
+     - 1.62
+     - 70
+     - typical
+     - typical
+   * - ss_passives_low
+     - ss
+     - 1.62
+     - 0
+     - low
+     - low
+   * - ff_passives_high
+     - ff
+     - 1.98
+     - 70
+     - high
+     - high
+
+The results below are schematic simulations from ``make crossings`` on the committed blocks, run
+with two cores (wall time 7.3 minutes at a load of 4.6 to 5.4). The settling figures are the 0.8 V
+step and the 1.575 V packet, and the phase margins are P1 and P2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - ota1_loop.pm_deg
+     - 68.8, 57.8
+     - 74.7, 63.3
+     - 65.9, 56.1
+     - 78.2, 66.0
+   * - ota1_loop.gain_db
+     - 83.4
+     - 82.3
+     - 83.6
+     - 83.5
+   * - ota1_loop.gain_swing_db
+     - 82.6
+     - 81.4
+     - 82.7
+     - 83.1
+   * - ota2_loop.pm_deg
+     - 81.0, 55.3
+     - 86.8, 61.0
+     - 78.4, 54.5
+     - 89.7, 63.1
+   * - ota2_loop.gain_db
+     - 80.3
+     - 79.5
+     - 80.5
+     - 81.2
+   * - settling.settle_us
+     - 1.098, 1.159
+     - no figure (step refused)
+     - 1.117, 0.845
+     - 0.940, 0.919
+   * - startup.start_us, 1 us ramp
+     - 2.12
+     - 1.40
+     - 1.87
+     - 0.89
+   * - comparator.t_decide_ns
+     - 1.86, 2.09
+     - 1.23, 1.36
+     - 1.86, 2.09
+     - 1.03, 1.13
+   * - clockgen.nonoverlap_ns
+     - 19.8
+     - 19.4 to 19.5
+     - 15.4
+     - 22.9 to 23.1
+   * - sampler.charge_error_pct
+     - -0.20 to 0.02
+     - -0.16 to 0.05
+     - -0.21 to 0.02
+     - -0.13 to 0.02
+
+Every row is met at the crossings except settling at ff_hot_low, where the bench refuses its own
+step (section 2). The first run of the loop benches gave ota2 8.7 degrees at ss_cold and 54.5
+degrees with 24.4 dB at ss_passives_low from a false operating point of the bench, which was then
+repaired (section 2). The non-overlap of the clock phases leaves the planned 15 to 20 ns at
+ff_passives_high (23 ns), where the poly delay resistors are high, and sits at its lower end at
+ss_passives_low. No row holds the non-overlap, and the comparator decided every case.
