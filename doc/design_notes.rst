@@ -383,7 +383,7 @@ and the extracted sampler1 alone gives 0.772 V, so about half of the shortfall c
 and half from the schematic itself. The settling time moves by up to 0.5 us between these cases in no
 single direction, because it is the last crossing of a 0.02% band by a slowly ringing tail.
 
-6. Crossings
+7. Crossings
 ============
 
 The block benches were run once, outside CI, at four crossings of the sign-off corners. Each keeps
