@@ -351,6 +351,9 @@ holds bias, ota2, sampler2 and clockgen, which are not drawn. The table below gi
 with the extracted sampler1 and ota1 and the other blocks as schematics, from ``signoff run`` on a
 configuration equal to the committed one with the wire-load lines removed from copies of the two
 schematics, on 23 December 2026 with two cores at a load near 4.6. The three corners took 233 s.
+The rows with one cell extracted come from ``signoff sim`` at slow_cold on the same configuration with
+the other cell left as its committed schematic, and the last row from
+``signoff sim signoff/adc.toml settling --corner slow_cold``.
 
 .. list-table::
    :header-rows: 1
