@@ -385,3 +385,117 @@ against a 5% tolerance. At slow_cold the step reads 0.777 V on the schematic, 0.
 extracted, 0.787 V with ota1 extracted and 0.766 V with both, so the array's wiring takes about 2% from
 the step. Each extracted cell alone still meets the row at slow_cold, and the two together add about
 0.3 us to the schematic's settling.
+
+7. Crossings
+============
+
+The block benches were run once, outside CI, at four crossings of the sign-off corners. Each keeps
+the supply and temperature of a sign-off corner and moves one other axis. ``make crossings`` writes
+the configuration into build/ and runs ``signoff sim`` on it. The crossings are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 18 18
+
+   * - Crossing
+     - Process
+     - VDD (V)
+     - Temp (C)
+     - Resistors
+     - Capacitors
+   * - ss_cold
+     - ss
+     - 1.62
+     - 0
+     - typical
+     - typical
+   * - ff_hot_low
+     - ff
+     - 1.62
+     - 70
+     - typical
+     - typical
+   * - ss_passives_low
+     - ss
+     - 1.62
+     - 0
+     - low
+     - low
+   * - ff_passives_high
+     - ff
+     - 1.98
+     - 70
+     - high
+     - high
+
+The results below are schematic simulations from ``make crossings`` on the committed blocks, run
+with two cores (wall time 7.3 minutes at a load of 4.6 to 5.4). The settling figures are the 0.8 V
+step and the 1.575 V packet, and the phase margins are P1 and P2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - ota1_loop.pm_deg
+     - 68.8, 57.8
+     - 74.7, 63.3
+     - 65.9, 56.1
+     - 78.2, 66.0
+   * - ota1_loop.gain_db
+     - 83.4
+     - 82.3
+     - 83.6
+     - 83.5
+   * - ota1_loop.gain_swing_db
+     - 82.6
+     - 81.4
+     - 82.7
+     - 83.1
+   * - ota2_loop.pm_deg
+     - 81.0, 55.3
+     - 86.8, 61.0
+     - 78.4, 54.5
+     - 89.7, 63.1
+   * - ota2_loop.gain_db
+     - 80.3
+     - 79.5
+     - 80.5
+     - 81.2
+   * - settling.settle_us
+     - 1.098, 1.159
+     - no figure (step refused)
+     - 1.117, 0.845
+     - 0.940, 0.919
+   * - startup.start_us, 1 us ramp
+     - 2.12
+     - 1.40
+     - 1.87
+     - 0.89
+   * - comparator.t_decide_ns
+     - 1.86, 2.09
+     - 1.23, 1.36
+     - 1.86, 2.09
+     - 1.03, 1.13
+   * - clockgen.nonoverlap_ns
+     - 19.8
+     - 19.4 to 19.5
+     - 15.4
+     - 22.9 to 23.1
+   * - sampler.charge_error_pct
+     - -0.20 to 0.02
+     - -0.16 to 0.05
+     - -0.21 to 0.02
+     - -0.13 to 0.02
+
+Every row is met at the crossings except settling at ff_hot_low, where the bench refuses its own
+step (section 2). The first run of the loop benches gave ota2 8.7 degrees at ss_cold and 54.5
+degrees with 24.4 dB at ss_passives_low from a false operating point of the bench, which was then
+repaired (section 2). The non-overlap of the clock phases leaves the planned 15 to 20 ns at
+ff_passives_high (23 ns), where the poly delay resistors are high, and sits at its lower end at
+ss_passives_low. No row holds the non-overlap, and the comparator decided every case.
