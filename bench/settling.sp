@@ -5,6 +5,7 @@ lorsig settling: first integrator settling in its own loop
 
 .param per    = 3.876u
 .param edge   = 5n
+.param qedge  = 15n
 .param lag    = 20n
 
 * Cycle k starts at the rising CLK edge at (k + 0.5) per. Cycles 0 and 1
@@ -96,13 +97,14 @@ rinn    inns    inn   1k
 * moves 0.8 and 1.6 pC, that is 0.2 and 0.4 V on each 4 pF Ch1, so x1'
 * goes from -0.4 to +0.4 V. The extra 0.5 pF lowers the P2 feedback factor
 * from about 0.77 to 0.70 and the loop bandwidth with it.
-* A 5 ns edge carries the summing nodes and outputs past both rails for some
-* 20 ns, and the junctions then lose a few percent of the charge, so the step
-* is read from the waveform and not assumed.
+* The charge steps take 15 ns. A 5 ns edge carried the summing nodes past
+* both rails, and the junctions took 3 to 6% of the charge, which made the
+* step smaller and its settling 0.25 us shorter at slow_cold. The step is
+* still read from the waveform, and the time counts from the edge's start.
 .param tqp = {(pre+1)*per + lag}
 .param tqs = {(step1+1)*per + lag}
-vqp     qps     0  pwl(0 0.9  {tqp} 0.9  {tqp+edge} -0.7  {tqs} -0.7  {tqs+edge} 2.5)
-vqn     qns     0  pwl(0 0.9  {tqp} 0.9  {tqp+edge} 2.5   {tqs} 2.5   {tqs+edge} -0.7)
+vqp     qps     0  pwl(0 0.9  {tqp} 0.9  {tqp+qedge} -0.7  {tqs} -0.7  {tqs+qedge} 2.5)
+vqn     qns     0  pwl(0 0.9  {tqp} 0.9  {tqp+qedge} 2.5   {tqs} 2.5   {tqs+qedge} -0.7)
 rqp     qps     qp    1k
 rqn     qns     qn    1k
 xcqp    sump    qp    sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66

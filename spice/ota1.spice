@@ -39,10 +39,10 @@ xmldnp  d1n   d1p   VDD   VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd
 * Output stage
 * ----------------------------------------------------------------------------
 
-* L=0.5 keeps the gate small against Cc. 2.4 uA is the least current
-* that still settles within 1.4 us at slow_cold.
-xmoutp  OUTP  d1p   VDD   VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmoutn  OUTN  d1n   VDD   VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* L=0.5 keeps the gate small against Cc. 2.8 uA is the least current
+* that still settles the 0.8 V step within 1.35 us at slow_cold.
+xmoutp  OUTP  d1p   VDD   VDD sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmoutn  OUTN  d1n   VDD   VDD sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * sinks, short L keeps the feedback node light against the sense capacitors,
 * one unit for each 2 um of output device
 xmsnkp1 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -51,12 +51,14 @@ xmsnkp3 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd
 xmsnkp4 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnkp5 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnkp6 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkp7 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnkn1 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnkn2 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnkn3 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnkn4 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnkn5 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnkn6 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkn7 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Buffered Miller compensation
