@@ -89,11 +89,12 @@ are schematic simulations unless a note says otherwise.
      - settling, tt and slow_cold, schematic variants
    * - ota1 drew 8.64 uA at tt against its budget of 4.9 uA
      - Each output device carried 3.2 uA, twice what the budget allows.
-     - Output device W = 12 with six sinks a side, 2.4 uA a side. ota1 now draws 7.12 uA at tt, and
-       settles in 1.148 and 0.914 us at tt and 1.382 us at slow_cold. W = 10 with five sinks drew 4.52
-       uA at slow_cold but settled in 1.726 us there, so the budget is still missed by 2.2 uA.
-     - settling, tt and slow_cold, schematic variants
-
+     - Output device W = 14 with seven sinks a side, 2.8 uA a side. ota1 now draws 7.88 uA at tt and
+       settles in 1.043 and 0.815 us at tt and 1.338 and 1.257 us at slow_cold. W = 12 with six sinks
+       (7.12 uA) settled the 0.8 V step in 1.585 us at slow_cold once the bench's charge edge was
+       fixed (row below), and W = 10 with five sinks in 1.726 us even before, so the budget is still
+       missed by 3.0 uA.
+     - settling, tt and slow_cold, schematic variants and the committed block
    * - ota2 phase margin of 8.7 degrees and gain of 39.9 dB at ss, 1.62 V and 0 C with typical passives
      - The loop benches tied each summing node to an output through 10 GOhm, so the input common mode
        followed the output. The operating point then settled with the input pair off, every output
@@ -103,11 +104,11 @@ are schematic simulations unless a note says otherwise.
        55.3 and 81.0 degrees and 80.3 dB there, and no figure moved at the sign-off corners.
      - ota2_loop, crossing ss_cold
    * - Settling bench refused its 0.8 V step at ff, 1.62 V and 70 C (0.750 V read)
-     - The bench's 5 ns charge edge carries the summing nodes past both rails, and the hot fast
-       junctions take 6% of the charge, beyond the bench's 5% check on the step.
-     - Not repaired. A 50 ns edge kept the charge (0.795 V, settling 1.052 and 0.848 us there) but
-       slowed the 0.8 V case at slow_cold from 1.331 to 1.751 us, over the limit, so the bench keeps
-       the 5 ns edge.
+     - The bench's 5 ns charge edge carried the summing nodes past both rails, and the junctions took
+       3 to 6% of the charge. The smaller step also settled sooner, 1.331 instead of 1.585 us at
+       slow_cold for the W = 12 output stage, so the bench had been lenient.
+     - The charge steps take 15 ns, which keeps the step within 1.5% at every corner (0.791 V at
+       ff_hot_low). 50 ns also kept the charge, and the time still counts from the edge's start.
      - settling, crossing ff_hot_low and slow_cold
 
 3. Samplers and comparator
@@ -499,3 +500,18 @@ degrees with 24.4 dB at ss_passives_low from a false operating point of the benc
 repaired (section 2). The non-overlap of the clock phases leaves the planned 15 to 20 ns at
 ff_passives_high (23 ns), where the poly delay resistors are high, and sits at its lower end at
 ss_passives_low. No row holds the non-overlap, and the comparator decided every case.
+   * - The whole-ADC conversion with the decimator as its 2,454 kit transistors gave no word at tt
+       after 56.5 minutes
+     - RSTINT fell at 67.8 us, one cycle earlier than the co-simulated RTL's 71.7 us in the loop
+       sections, and rose again after 45 integrating cycles without DONE, as after a reset. The same
+       netlist gives every word in the Icarus gate test. The cause is not found yet.
+     - Open, and listed as pending. The run took 70,784 timepoints (256 a cycle), 5.0 iterations and
+       47.9 ms a timepoint, 76% of it device evaluation, with 2 to 7 other runs on the 8 cores.
+     - conversion, tt
+   * - Corners from 11 to 29 ns in place of 8 to 32 ns saved 7% of the conversion bench's timepoints
+       but no time
+     - A 30-cycle section took 7,882 timepoints against 8,483, but 41,273 iterations against 40,442,
+       because the longer steps between corners need more Newton iterations each. The section took
+       401 s against 404 s.
+     - None. The narrower source stays, because it costs no accuracy.
+     - 30-cycle sections of the conversion bench, tt
