@@ -67,9 +67,10 @@ are schematic simulations unless a note says otherwise.
    * - Mismatch samples left the tails, sinks, idle sinks and the bias cell's K device at one draw
      - Copies made with m= share one mismatch draw, so each group varied as a single device.
      - Every copy is its own instance with the same W, L and junction areas (ota1, ota2, bias). The
-       typical figures did not move (ota1 gain 83.86 dB, settling 0.819 and 0.645 us). With the
-       output stage of the row below, the ten offset samples read 3.20, -1.99, -0.72, 4.19, -2.48,
-       -3.20, 4.85, -2.59, -0.22 and -3.75 mV (3.2 mV rms, 3.15 mV of margin).
+       typical figures did not move (ota1 gain 83.86 dB, settling 0.819 and 0.645 us). With an
+       output stage of W = 12, the ten offset samples read 3.20, -1.99, -0.72, 4.19, -2.48, -3.20,
+       4.85, -2.59, -0.22 and -3.75 mV (3.2 mV rms). With the committed W = 14 they read 3.42, -2.59, -0.55, 4.41, -2.26, -3.47, 5.07, -2.76, 12.35, -3.92 mV
+       (5.2 mV rms), and sample 9 misses the 8 mV limit.
      - ota1_loop, ota2_loop, settling, startup and sampler, tt; offset, tt
    * - Sizing ota1's first-stage loads for matching loses the 80 dB gain row
      - The cross-coupled load leaves a differential conductance of gm(1 - r), where r is the ratio of
@@ -515,3 +516,9 @@ ss_passives_low. No row holds the non-overlap, and the comparator decided every 
        401 s against 404 s.
      - None. The narrower source stays, because it costs no accuracy.
      - 30-cycle sections of the conversion bench, tt
+
+The settling and ota1_loop rows above come from the W = 12 output stage with the 5 ns charge edge.
+Rerun with the committed W = 14 stage and the 15 ns edge, settling reads 1.007 and 1.162 us at
+ss_cold, 0.650 and 0.812 us at ff_hot_low (step now accepted), 0.780 and 0.905 us at
+ss_passives_low and 0.777 and 0.986 us at ff_passives_high. The ota1 phase margin is at least
+58.9 degrees and the gain at least 82.3 dB at every crossing.
