@@ -11,8 +11,8 @@
 .param tclk = {1 / 258k}
 .param tedge = 5n
 
-* hold-off of the decimator after RST_N, in cycles
-.param holdoff = 16
+* hold-off of the decimator after RST_N, in cycles, as in the RTL
+.param holdoff = 64
 
 * supply and reference
 VDD   vdd    0  {vdd}

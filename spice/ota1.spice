@@ -121,19 +121,6 @@ xsw2b   rtp   cmfb  P2 P2B VDD VSS ota1_gate
 xsw2c   rbn   OUTN  P2 P2B VDD VSS ota1_gate
 xsw2d   rtn   cmfb  P2 P2B VDD VSS ota1_gate
 
-* ----------------------------------------------------------------------------
-* Wire loads (estimates until drawn)
-* ----------------------------------------------------------------------------
-
-cwd1p   d1p   VSS   10f
-cwd1n   d1n   VSS   10f
-cwoutp  OUTP  VSS   20f
-cwoutn  OUTN  VSS   20f
-cwfolp  folp  VSS   10f
-cwfoln  foln  VSS   10f
-cwcmfb  cmfb  VSS   10f
-cwtail  tail  VSS   5f
-
 .ends ota1
 
 * transmission gate of the common-mode feedback

@@ -105,32 +105,4 @@ XrtAp  topa  RSTB  VREF  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1   l=0.35  ad=0.29
 XrtBn  topb  RST   VREF  VSS  sky130_fd_pr__nfet_01v8_lvt  w=1   l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XrtBp  topb  RSTB  VREF  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1   l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* ----------------------------------------------------------------------------
-* Wire and bottom-plate loads (estimates until drawn)
-* ----------------------------------------------------------------------------
-
-Cwtopa topa  VSS  5f
-Cwtopb topb  VSS  5f
-Cwbota bota  VSS  25f
-Cwbotb botb  VSS  25f
-Cwdaca daca  VSS  3f
-Cwdacb dacb  VSS  3f
-Cwsump SUMP  VSS  10f
-Cwsumn SUMN  VSS  10f
-Cwoutp OUTP  VSS  90f
-Cwoutn OUTN  VSS  90f
-Cwinp  INP   VSS  5f
-Cwinn  INN   VSS  5f
-Cwref  VREF  VSS  10f
-Cwp1   P1    VSS  5f
-Cwp1b  P1B   VSS  5f
-Cwp1d  P1D   VSS  5f
-Cwp1db P1DB  VSS  5f
-Cwp2   P2    VSS  5f
-Cwp2b  P2B   VSS  5f
-Cwp2d  P2D   VSS  5f
-Cwp2db P2DB  VSS  5f
-Cwbit  BIT   VSS  5f
-Cwbitb BITB  VSS  5f
-
 .ends sampler1
