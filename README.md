@@ -76,17 +76,27 @@ the clock generator.
 
 ## Run time
 
-The whole ADC with the decimator as its 2,532 kit transistors (bench conversion, rows conversion_typical
-and power) does not fit in CI. ngspice evaluates every decimator transistor at each of the 160 to 300
-timepoints a cycle that the analog core needs. A ten-cycle section took 378 s with the Sparse solver and
-346 s with KLU, of which about 150 s is set-up, the decimator alone took 85 to 121 ms a timepoint, and a
-whole conversion at tt was stopped unfinished after 54 minutes of CPU. `make conversion` runs the bench
-outside CI, and both rows stay on the pending list until it has been run and recorded.
+The conversion bench simulates the whole ADC with the decimator as its 2,454 kit transistors. At tt, with
+a 16-cycle hold-off, it took 70,784 timepoints (256 a cycle over 276 cycles) and 354,469 Newton
+iterations at 47.9 ms a timepoint, 3,389 s or 56.5 minutes by `rusage all`, on 8 cores at a load of 2 to
+7. That misses the bench's target of 35 minutes by 21.5 minutes and the 30-minute aim by 26.5 minutes.
+The run gave no word (RSTINT fell one cycle early and DONE never rose), so conversion_typical and power
+are still open and the bench runs outside CI by `make conversion`. Correct comparator decisions need
+timing-source corners 1 ns apart across the 11 to 29 ns after each rising CLK edge in which the strobe
+can rise, which keeps 256 timepoints a cycle against the 167 that the budget assumed. Narrowing the
+window from 8 to 32 ns cut the timepoints by 7% but raised the iterations by 2%, so it saved no time.
+dc_transfer at slow_cold took 14.0 minutes (199,717 timepoints, 250 a cycle, 4.2 ms each), against 47.5
+minutes with the first cut's timing source. The hold-off is back at 64 cycles, because 16 cycles left
+ota2's common-mode feedback unsettled at fast_hot (design notes).
 
-The first dc_transfer run at tt, three conversions or 850 cycles, took 138,756 timepoints (163 a cycle)
-and 42 minutes on one core, 18 ms a timepoint on a loaded machine. The co-simulated decimator makes
-ngspice lower trtol to 1, which gave 411 timepoints a cycle, so the co-simulation decks set xtrtol back
-to 7. The flat timing source of the bench harness then adds about 80% more timepoints.
+## Layout
+
+sampler1 and ota1 are drawn by `make layout` (layout/integrator1.py, klayout.db). sampler1 is 213.9 um
+by 154.4 um (33,024 um2) and ota1 210.4 um by 109.2 um (22,987 um2), from the layout script's own report
+on the committed schematics. DRC, LVS and extraction pass in `signoff run signoff/integrator1.toml`, and
+every bench of signoff/adc.toml simulates the two cells from their extraction. The extracted settling
+misses at slow_cold (1.41 and 1.65 us) and gives no value at fast_hot (signoff/pending). doc/layout.png
+is made by `make layout-png`.
 
 ## Sign-off run
 
@@ -118,10 +128,17 @@ minutes on one core for 237,432 timepoints (279 a cycle, 12 ms a timepoint).
 to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that all that failed is on the pending list, signoff/pending.
 
-On a fresh machine with the SKY130 PDK, ngspice, Icarus Verilog, Yosys and signoff on the path:
+On a fresh machine with the SKY130 PDK, ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout and
+signoff on the path:
 
-    make conversion    # builds the decimator netlist and runs one whole-ADC conversion at tt
-    make test          # builds from source and runs the project's own tests
+    make convert VIN=0.3   # one conversion at tt, decimator co-simulated, about 6 minutes
+    make test              # builds from source and runs the project's own tests
+
+`make convert` prints the input, the word, the 12-bit code and the input that the word reads (for 0.3 V:
+word 22015, code 2958, 0.29994 V, run at tt before the drawn cells were taken into the configuration).
+`make conversion` runs the whole ADC with the decimator as its kit transistors (about an hour),
+`make powerup` the power-up conversions at slow_cold and fast_hot, and `make crossings` the block benches
+at the corner crossings, all outside CI.
 
 `make signoff` runs `signoff run` on each configuration in signoff/, and `make pending` prints the open
 items. .ci/run does all of these.
