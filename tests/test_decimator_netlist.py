@@ -9,10 +9,10 @@ ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "decimator" / "decimator.spice"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# 212 cells and 2,454 transistors once the clock inverters of the
-# falling-edge registers are merged; the conversion bench's run time
-# grows with every transistor.
-MAX_TRANSISTORS = 2460
+# 216 cells and 2,481 transistors with the clock inverters of the
+# falling-edge registers merged and three clock buffers; the conversion
+# bench's run time grows with every transistor.
+MAX_TRANSISTORS = 2490
 
 
 def kit_transistors(path):
