@@ -17,7 +17,12 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # Flow
-make --no-print-directory -C "$FLOW_HOME" \
+# Under a parallel make (CI runs the configurations with make -j) the
+# inherited job server let ORFS run its steps out of order, and it stopped
+# with no rule for 2_1_floorplan.sdc. Its make runs serially on a clean
+# environment.
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+make -j1 --no-print-directory -C "$FLOW_HOME" \
     DESIGN_CONFIG="$root/flow/config.mk" \
     PROJECT_ROOT="$root" \
     WORK_HOME="$work" \
