@@ -9,6 +9,9 @@ import sys
 
 SUPPLY = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
 
+# A tie cell may drive one constant only, and its other output is left open
+TIE_OUTPUTS = {"sky130_fd_sc_hd__conb_1": {"HI", "LO"}}
+
 # Wire load estimate per net, before any layout exists
 WIRE_BASE_FF   = 1.0
 WIRE_FANOUT_FF = 0.5
@@ -90,6 +93,9 @@ def main():
             if pin in SUPPLY:
                 pins.append(SUPPLY[pin])
                 continue
+            if pin not in cell["connections"] and pin in TIE_OUTPUTS.get(kind, ()):
+                pins.append(f"n_open_{len(lines) + 1}_{pin}")
+                continue
             if pin not in cell["connections"]:
                 sys.exit(f"{cell_name}: pin {pin} of {kind} is not connected")
             node = net(cell["connections"][pin][0])
@@ -132,7 +138,7 @@ def open_cell(path, kind):
                 _cell_cache[current] = []
             elif words[0].lower() == ".ends":
                 current = None
-            elif current and words[0][0] in "xXmM":
+            elif current and words[0][0] in "xXmM" and any("fet" in w for w in words[1:]):
                 _cell_cache[current].append(line)
     return _cell_cache.get(kind, [])
 

@@ -19,7 +19,10 @@ module decimator #(
     localparam int RESET_CYCLES     = 2;
     localparam int INTEGRATE_CYCLES = 256;
 
+    logic [1:0]  release_sync;
+    logic        rst_n_sync;
     logic        holdoff;
+    logic        start_pending;
     logic        resetting;
     logic        integrating;
     logic [7:0]  count;
@@ -32,14 +35,41 @@ module decimator #(
     assign RSTINT    = ~integrating;
     assign acc1_next = acc1 + BIT;
 
+    // Reset synchronizer
+    // RST_N clears both flops at once and its release passes through both,
+    // so the sequencing registers all leave reset on the same rising edge.
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            release_sync <= '0;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+    end
+
+    assign rst_n_sync = release_sync[1];
+
+    // START during the hold-off
+    // The flag is cleared by RST_N itself rather than the synchronized reset,
+    // so a START pulsed in the two synchronizer cycles, when holdoff is
+    // already set, is kept as well. The first edge after the hold-off is
+    // always idle and takes the flag.
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            start_pending <= 1'b0;
+        else if (holdoff && START)
+            start_pending <= 1'b1;
+        else if (!holdoff)
+            start_pending <= 1'b0;
+    end
+
     // Sequencing
     // DONE rises only when a word is loaded into D. A START accepted from idle
     // clears DONE at that edge. With START held high, the next conversion is
     // accepted on the loading edge, and DONE then stays high through its two
     // reset cycles and falls as integration begins. Every word thus gives one
-    // rising DONE edge, and START during a conversion or the hold-off is ignored.
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+    // rising DONE edge. START during a conversion is ignored, and START during
+    // the hold-off starts a conversion at the first idle edge.
+    always_ff @(posedge CLK or negedge rst_n_sync) begin
+        if (!rst_n_sync) begin
             holdoff     <= 1'b1;
             resetting   <= 1'b0;
             integrating <= 1'b0;
@@ -68,7 +98,7 @@ module decimator #(
                 D           <= acc2;
                 DONE        <= 1'b1;
             end
-        end else if (START) begin
+        end else if (START || start_pending) begin
             resetting <= 1'b1;
             DONE      <= 1'b0;
         end

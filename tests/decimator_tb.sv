@@ -11,6 +11,7 @@ module decimator_tb;
     localparam real HOST_LAG_NS = 150.0;
     localparam int  SEED        = 5;
     localparam int  MAX_CYCLES  = 20000;
+    localparam int  SYNC_CYCLES = 2;
 
     logic        clk    = 1'b0;
     logic        rst_n  = 1'b1;
@@ -39,7 +40,9 @@ module decimator_tb;
     typedef enum {IDLE, RESETTING, INTEGRATING} mode_t;
 
     mode_t       mode;
+    int          sync_left;
     int          holdoff_left;
+    bit          start_pending;
     int          phase;
     int          cycle;
     bit          reset_seen = 1'b0;
@@ -50,6 +53,7 @@ module decimator_tb;
     bit [255:0]  stream;
     bit [255:0]  applied;
     int          stream_kind;
+    bit          hold_stream = 1'b0;
     int          words_expected;
     int          done_edges;
     int          conversions_accepted;
@@ -78,6 +82,8 @@ module decimator_tb;
     // Next stream
     // The kinds run in a fixed order so that every case appears early.
     task automatic load_stream();
+        if (hold_stream)
+            return;
         for (int k = 0; k < 256; k++) begin
             case (stream_kind)
                 0:       stream[k] = (k == 0);
@@ -94,7 +100,9 @@ module decimator_tb;
 
     always @(negedge rst_n) begin
         reset_seen    = 1'b1;
+        sync_left     = SYNC_CYCLES;
         holdoff_left  = holdoff;
+        start_pending = 1'b0;
         mode          = IDLE;
         phase         = 0;
         expect_d      = '0;
@@ -105,15 +113,20 @@ module decimator_tb;
     always @(posedge clk) begin
         cycle++;
         if (rst_n && reset_seen) begin
-            if (holdoff_left > 0) begin
+            if (start && (sync_left > 0 || holdoff_left > 0))
+                start_pending = 1'b1;
+            if (sync_left > 0) begin
+                sync_left--;
+            end else if (holdoff_left > 0) begin
                 holdoff_left--;
             end else begin
                 case (mode)
                     IDLE:
-                        if (start) begin
-                            mode        = RESETTING;
-                            phase       = 0;
-                            expect_done = 1'b0;
+                        if (start || start_pending) begin
+                            mode          = RESETTING;
+                            phase         = 0;
+                            expect_done   = 1'b0;
+                            start_pending = 1'b0;
                             conversions_accepted++;
                             load_stream();
                         end
@@ -208,32 +221,122 @@ module decimator_tb;
         rst_n = 1'b1;
     endtask
 
+    task automatic miss(input string what);
+        failures++;
+        if (failures <= 20)
+            $display("cycle %0d: %s", cycle, what);
+    endtask
+
+    // Expect one conversion accepted, its word and one DONE edge
+    task automatic expect_one_word(input int accepted_before, input int edges_before,
+                                   input string what);
+        wait_words(1);
+        cycles(1);
+        if (conversions_accepted != accepted_before + 1)
+            miss({what, ": conversion not taken"});
+        if (done_edges != edges_before + 1)
+            miss({what, ": not one DONE edge"});
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Release of RST_N at a phase of CLK
+    // ------------------------------------------------------------------------
+
+    // Registers of the RTL, or the outputs alone on the gate netlist
+`ifdef GATE_HOLDOFF
+    wire [63:0] dut_state = {d, done, rstint};
+`else
+    wire [63:0] dut_state = {dut.release_sync, dut.holdoff, dut.start_pending, dut.resetting,
+                             dut.integrating, dut.count, dut.acc1, dut.acc2, dut.D, dut.DONE};
+`endif
+
+    function automatic real release_phase_ns(input int i);
+        case (i)
+            0:       return 5.0;
+            1:       return PERIOD_NS / 4.0;
+            2:       return PERIOD_NS / 2.0 - 5.0;
+            3:       return PERIOD_NS / 2.0 + 5.0;
+            4:       return 3.0 * PERIOD_NS / 4.0;
+            default: return PERIOD_NS - 5.0;
+        endcase
+    endfunction
+
+    localparam int RELEASE_PHASES = 6;
+
+    // Edges are counted from the last rising edge before the release, and
+    // each state is read at mid-cycle.
+    task automatic release_at_phase(input real phase_ns, output int rstint_fall,
+                                    output int done_rise, output logic [63:0] state_holdoff,
+                                    output logic [63:0] state_word);
+        realtime edge0;
+        @(posedge clk);
+        #(HOST_LAG_NS);
+        rst_n = 1'b0;
+        @(posedge clk);
+        edge0 = $realtime;
+        #(phase_ns);
+        rst_n = 1'b1;
+
+        cycles(20);
+        start = 1'b1;
+        cycles(1);
+        start = 1'b0;
+        @(posedge clk);
+        #(PERIOD_NS * 0.75);
+        state_holdoff = dut_state;
+
+        @(negedge rstint);
+        rstint_fall = $rtoi(($realtime - edge0) / PERIOD_NS + 0.5);
+        @(posedge done);
+        done_rise = $rtoi(($realtime - edge0) / PERIOD_NS + 0.5);
+        #(PERIOD_NS * 0.75);
+        state_word = dut_state;
+    endtask
+
+    int          accepted_before;
+    int          edges_before;
+    int          rstint_fall [RELEASE_PHASES];
+    int          done_rise [RELEASE_PHASES];
+    logic [63:0] state_holdoff [RELEASE_PHASES];
+    logic [63:0] state_word [RELEASE_PHASES];
+
     initial begin
         // Power-up, with START pulsed inside the hold-off and at its last edge
         #(1000.0);
         reset_pulse(2500.0);
+        accepted_before = conversions_accepted;
+        edges_before    = done_edges;
         cycles(5);
         start = 1'b1;
         cycles(5);
         start = 1'b0;
-        cycles(holdoff - 11);
+        cycles(holdoff + SYNC_CYCLES - 11);
         start = 1'b1;
         cycles(1);
         start = 1'b0;
         cycles(5);
-        if (conversions_accepted != 0)
-            flag(d_bad, 1'b1, "START taken during the hold-off");
+        expect_one_word(accepted_before, edges_before, "START during the hold-off");
 
         // START at the first edge after the hold-off only
         reset_pulse(2500.0);
-        cycles(holdoff);
+        accepted_before = conversions_accepted;
+        cycles(holdoff + SYNC_CYCLES);
         start = 1'b1;
         cycles(1);
         start = 1'b0;
         cycles(1);
-        if (conversions_accepted != 1)
-            flag(d_bad, 1'b1, "START at the first idle edge not taken");
+        if (conversions_accepted != accepted_before + 1)
+            miss("START at the first idle edge not taken");
         wait_words(1);
+
+        // START pulsed in a synchronizer cycle
+        reset_pulse(2500.0);
+        accepted_before = conversions_accepted;
+        edges_before    = done_edges;
+        start = 1'b1;
+        cycles(1);
+        start = 1'b0;
+        expect_one_word(accepted_before, edges_before, "START in a synchronizer cycle");
 
         // START held high from the release
         reset_pulse(2500.0);
@@ -292,6 +395,23 @@ module decimator_tb;
         end
         wait_words(2);
         start = 1'b0;
+        cycles(5);
+
+        // RST_N released at six phases of one cycle, START inside the hold-off,
+        // and the last stream repeated so that the words agree
+        hold_stream = 1'b1;
+        for (int i = 0; i < RELEASE_PHASES; i++) begin
+            release_at_phase(release_phase_ns(i), rstint_fall[i], done_rise[i],
+                             state_holdoff[i], state_word[i]);
+            $display("release %0.1f ns after the edge: RSTINT falls at edge %0d, DONE at edge %0d",
+                     release_phase_ns(i), rstint_fall[i], done_rise[i]);
+            if (rstint_fall[i] != rstint_fall[0] || done_rise[i] != done_rise[0])
+                miss($sformatf("release %0.1f ns after the edge: other edges", release_phase_ns(i)));
+            if (state_holdoff[i] !== state_holdoff[0] || state_word[i] !== state_word[0])
+                miss($sformatf("release %0.1f ns after the edge: other state", release_phase_ns(i)));
+        end
+        if (rstint_fall[0] != SYNC_CYCLES + holdoff + 3)
+            miss($sformatf("integration began at edge %0d after the release", rstint_fall[0]));
         cycles(5);
 
         if (done_edges != words_expected) begin

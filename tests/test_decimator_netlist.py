@@ -9,10 +9,12 @@ ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "decimator" / "decimator.spice"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# 216 cells and 2,481 transistors with the clock inverters of the
-# falling-edge registers merged and three clock buffers; the conversion
-# bench's run time grows with every transistor.
-MAX_TRANSISTORS = 2490
+# The netlist has 218 cells and 2,591 transistors. Beside the logic it holds
+# three clock buffers, one shared clock inverter for the falling-edge
+# registers, and the three registers of the reset synchronizer and of the
+# START kept during the hold-off. The bound is the count itself, because the
+# conversion bench's run time grows with every transistor.
+MAX_TRANSISTORS = 2591
 
 
 def kit_transistors(path):
@@ -27,7 +29,7 @@ def kit_transistors(path):
             counts[current] = 0
         elif words[0].lower() == ".ends":
             current = None
-        elif current and words[0][0] in "xXmM":
+        elif current and words[0][0] in "xXmM" and any("fet" in w for w in words[1:]):
             counts[current] += 1
     return counts
 
