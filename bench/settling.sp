@@ -7,6 +7,7 @@ lorsig settling: first integrator settling in its own loop
 .param edge   = 5n
 .param qedge  = 15n
 .param lag    = 20n
+.param qlag   = 40n
 
 * Cycle k starts at the rising CLK edge at (k + 0.5) per. Cycles 0 and 1
 * reset, 2 to 9 let the common-mode feedback settle, 10 to 13 hold the cases.
@@ -17,6 +18,7 @@ lorsig settling: first integrator settling in its own loop
 
 .csparam per   = {per}
 .csparam lag   = {lag}
+.csparam qlag  = {qlag}
 .csparam half  = {vdd/2}
 .csparam pre   = {pre}
 .csparam step1 = {step1}
@@ -97,18 +99,25 @@ rinn    inns    inn   1k
 * moves 0.8 and 1.6 pC, that is 0.2 and 0.4 V on each 4 pF Ch1, so x1'
 * goes from -0.4 to +0.4 V. The extra 0.5 pF lowers the P2 feedback factor
 * from about 0.77 to 0.70 and the loop bandwidth with it.
-* The charge steps take 15 ns. A 5 ns edge carried the summing nodes past
-* both rails, and the junctions took 3 to 6% of the charge, which made the
-* step smaller and its settling 0.25 us shorter at slow_cold. The step is
-* still read from the waveform, and the time counts from the edge's start.
-.param tqp = {(pre+1)*per + lag}
-.param tqs = {(step1+1)*per + lag}
+* The charge edges start qlag after the falling CLK edge, once P2 has closed
+* at every corner (it closes 17 to 30 ns after the edge). An edge that led P2
+* met only Ch1 and the light output, so the summing nodes ran past both rails
+* and the junctions took up to 2% of the charge. The time still counts from
+* the start of P2.
+* The drawn array carries about 43 fF of plate wiring beside each 1 pF unit,
+* which the schematic lacks, so the extracted step reads 5% below the
+* schematic's. The 13 fF beside each bench capacitor sets the step about
+* 2.5% above 0.8 V on the schematic and as far below on the extraction.
+.param tqp = {(pre+1)*per + qlag}
+.param tqs = {(step1+1)*per + qlag}
 vqp     qps     0  pwl(0 0.9  {tqp} 0.9  {tqp+qedge} -0.7  {tqs} -0.7  {tqs+qedge} 2.5)
 vqn     qns     0  pwl(0 0.9  {tqp} 0.9  {tqp+qedge} 2.5   {tqs} 2.5   {tqs+qedge} -0.7)
 rqp     qps     qp    1k
 rqn     qns     qn    1k
 xcqp    sump    qp    sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
 xcqn    sumn    qn    sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+cqwp    sump    qp    13f
+cqwn    sumn    qn    13f
 
 * ----------------------------------------------------------------------------
 * Phases and bias
@@ -195,7 +204,7 @@ foreach cycle $&step1 $&step2
   * case 1 counts from its bench edge where that leads P2
   let tstart = p2on
   if $cycle eq step1
-    let tbench = tclk + lag
+    let tbench = tclk + qlag
     if tbench lt tstart
       let tstart = tbench
     end
