@@ -296,6 +296,8 @@ echo "ota1_idle_ua = $&ota1_idle_ua"
 echo "ota2_ua = $&ota2_ua"
 echo "bias_ua = $&bias_ua"
 echo "clockgen_ua = $&clockgen_ua"
+
+rusage all
 .endc
 
 .end

@@ -284,6 +284,73 @@ are schematic simulations unless a note says otherwise.
        as the DAC used it (error 0 LSB).
      - Open, and listed as pending.
      - make powerup, 1 us and 1 ms ramps, fast_hot
+   * - The extracted settling bench refused its 0.8 V step at fast_hot (0.759 V, 5.1% low)
+     - The drawn array carries about 43 fF of plate-to-plate wiring beside each 1 pF MIM unit, so
+       each Ch1 is about 4.17 pF (170 and 177 fF from summing node to output), while the bench's
+       0.5 pF step capacitors carry none. The kit's MIM width offset at cap low also makes the 0.5 pF
+       device 0.36% smaller against a 1 pF unit. No junction was involved: the summing nodes stayed
+       within 0.25 and 1.72 V, and moving the charge edge left the step at 0.759004 V.
+     - 13 fF beside each bench capacitor, half the deficit, so that the step reads 0.821 V on the
+       schematic and 0.781 to 0.790 V on the extraction at every corner. The loop's own ratios keep
+       their value, because Cs1 carries the same share of wiring as Ch1.
+     - settling, fast_hot, extracted and schematic; sampler1 extraction netlist
+   * - The schematic step read 0.785 V at slow_cold, 1.9% low
+     - The charge edge started 20 ns after the falling CLK edge, before P2 closed (21 ns after it at
+       tt, 30 ns at slow_cold). The charge met only Ch1 and the light output, so the summing nodes
+       swung from -0.38 to 2.13 V and the outputs from -0.44 to 2.19 V on a 1.62 V supply, and the
+       junctions took the missing charge.
+     - The charge edges start 40 ns after the falling CLK edge, once P2 has closed at every corner.
+       The step then read 0.802 V before the 13 fF were added. The time still counts from the start
+       of P2.
+     - settling, slow_cold, schematic
+   * - The integrator1 configuration judged no extracted settling figure
+     - Its bench also held the clock generator, the bias cell and integrator 2, which are not drawn.
+     - A bench of the drawn cells alone drives the phases from sources with the clock generator's
+       delays and edges at each corner (read from bench/settling.sp on the schematics), feeds IBIAS
+       the bias cell's current (0.1285, 0.1027 and 0.1685 uA at tt, slow_cold and fast_hot), and
+       loads the outputs with Cs2 and its gates. The two benches agree within 1% on the extraction at
+       every corner and on the schematic at slow_cold and fast_hot (table below). On the schematic at tt the
+       packet reads 0.676 against 0.756 us, because the last lobe of the whole bench's tail peaks at
+       84 uV against a band of 79 uV and the drawn bench's at 62 uV, while the two waveforms differ by
+       less than 25 uV.
+     - settling, all corners, schematic and extracted, both benches
+
+The settling figures of the two benches are given below, for the 0.8 V step and the 1.575 V packet.
+They come from ``signoff sim signoff/adc.toml settling`` and ``signoff sim signoff/integrator1.toml
+settling`` (with ``--schematic`` for the schematic rows) and, for the drawn bench on the extraction,
+from ``signoff run signoff/integrator1.toml``, all on 23 December 2026 with ota1 at 7.8 uA at tt and
+a machine load of 3 to 6.5 on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - settle_us
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Whole bench, schematic
+     - 0.894, 0.756
+     - 1.282, 1.218
+     - 0.632, 0.461
+   * - Drawn bench, schematic
+     - 0.893, 0.676
+     - 1.281, 1.205
+     - 0.628, 0.466
+   * - Whole bench, extracted sampler1 and ota1
+     - 1.185, 0.929
+     - 1.768 (missed), 1.407
+     - 0.796, 0.631
+   * - Drawn bench, extracted
+     - 1.184, 0.927
+     - 1.768 (missed), 1.407
+     - 0.790, 0.625
+
+At slow_cold the extracted step rings. The output overshoots by 155 mV about 0.85 us into P2,
+against 67 mV on the schematic, and a later lobe of 1.4 mV near 1.6 us leaves the 158 uV band last,
+so the row is missed by 0.27 us. The summing nodes' common mode also creeps from 0.917 to 0.928 V over
+the last 0.4 us of P2, where the schematic holds 0.919 V (drawn bench, slow_cold, waveforms saved
+outside the deck).
 
 6. Layout
 =========
