@@ -29,22 +29,25 @@ xmtail6 tail  vbn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd
 xminp   d1p   INP   tail  VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xminn   d1n   INN   tail  VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* cross-coupled diode loads: low impedance for common mode only
-xmldpp  d1p   d1p   VDD   VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmldpn  d1p   d1n   VDD   VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmldnn  d1n   d1n   VDD   VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmldnp  d1n   d1p   VDD   VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cross-coupled diode loads: low impedance for common mode only. W 4 L 2
+* gives four times the area of W 2 L 1 at the same W/L, for matching.
+xmldpp  d1p   d1p   VDD   VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmldpn  d1p   d1n   VDD   VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmldnn  d1n   d1n   VDD   VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmldnp  d1n   d1p   VDD   VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * Output stage
 * ----------------------------------------------------------------------------
 
-* L=0.5 keeps the gate small against Cc. 2.8 uA is the least current
-* that still settles the 0.8 V step within 1.35 us at slow_cold.
-xmoutp  OUTP  d1p   VDD   VDD sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xmoutn  OUTN  d1n   VDD   VDD sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* L=0.5 keeps the gate small against Cc. The outputs slew down on the sinks
+* alone, so W=11 (4.4 uA a side at tt) is set by the extracted settling at
+* slow_cold. Beside the L=2 loads an L=0.5 device carries about twice the
+* current that its W/L ratio gives.
+xmoutp  OUTP  d1p   VDD   VDD sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xmoutn  OUTN  d1n   VDD   VDD sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
 * sinks, short L keeps the feedback node light against the sense capacitors,
-* one unit for each 2 um of output device
+* one unit for each 1.1 um of output device
 xmsnkp1 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnkp2 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnkp3 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -52,6 +55,9 @@ xmsnkp4 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd
 xmsnkp5 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnkp6 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnkp7 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkp8 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkp9 OUTP  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkp10 OUTP cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnkn1 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnkn2 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnkn3 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -59,6 +65,9 @@ xmsnkn4 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd
 xmsnkn5 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnkn6 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnkn7 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkn8 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkn9 OUTN  cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsnkn10 OUTN cmfb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Buffered Miller compensation
