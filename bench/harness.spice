@@ -31,13 +31,15 @@ RCLK  clk_s  clk 1k
 * the strobe to 0.3 ns. The strobe rises 14 ns after the edge at fast_hot,
 * 18 ns at tt and 25 ns at slow_cold, and regenerates within 4 ns. The times
 * follow tclk, because a period rounded to 3,876 ns drifts off the strobe by
-* the third conversion.
-VSTEP tstep 0 pwl(0 0 {tclk / 2} 0
-+ {tclk / 2 + 11n} 0 {tclk / 2 + 12n} 0 {tclk / 2 + 13n} 0 {tclk / 2 + 14n} 0 {tclk / 2 + 15n} 0
-+ {tclk / 2 + 16n} 0 {tclk / 2 + 17n} 0 {tclk / 2 + 18n} 0 {tclk / 2 + 19n} 0 {tclk / 2 + 20n} 0
-+ {tclk / 2 + 21n} 0 {tclk / 2 + 22n} 0 {tclk / 2 + 23n} 0 {tclk / 2 + 24n} 0 {tclk / 2 + 25n} 0
-+ {tclk / 2 + 26n} 0 {tclk / 2 + 27n} 0 {tclk / 2 + 28n} 0 {tclk / 2 + 29n} 0
-+ {3 * tclk / 2} 0) r={tclk / 2}
+* the third conversion. The corners start at the edge that takes START, since
+* no decision of the hold-off is counted.
+.param tfirst = {(holdoff + 0.5) * tclk}
+VSTEP tstep 0 pwl(0 0 {tfirst} 0
++ {tfirst + 11n} 0 {tfirst + 12n} 0 {tfirst + 13n} 0 {tfirst + 14n} 0 {tfirst + 15n} 0
++ {tfirst + 16n} 0 {tfirst + 17n} 0 {tfirst + 18n} 0 {tfirst + 19n} 0 {tfirst + 20n} 0
++ {tfirst + 21n} 0 {tfirst + 22n} 0 {tfirst + 23n} 0 {tfirst + 24n} 0 {tfirst + 25n} 0
++ {tfirst + 26n} 0 {tfirst + 27n} 0 {tfirst + 28n} 0 {tfirst + 29n} 0
++ {tfirst + tclk} 0) r={tfirst}
 RSTEP tstep 0 1meg
 
 * reset, asserted after time 0 so that the logic sees an edge
