@@ -314,6 +314,27 @@ are schematic simulations unless a note says otherwise.
        84 uV against a band of 79 uV and the drawn bench's at 62 uV, while the two waveforms differ by
        less than 25 uV.
      - settling, all corners, schematic and extracted, both benches
+   * - Both settling benches measure ota1 before its common-mode feedback has converged
+     - The operating point leaves ota1's feedback node near 0.9 V, and the switched-capacitor loop
+       converges by about 0.92 a cycle, so the node is still at 0.667 V in cycle 10 at tt against
+       0.599 V after 48 cycles of reset (0.628 V at slow_cold, 0.568 V at fast_hot and still moving).
+       Until then each OTA pushes current into VREF through its output reset switches, which pulls
+       VREF to 0.81 V at tt and 0.84 V at fast_hot in the reset cycles and sets the summing nodes'
+       common-mode charge low. The whole bench has two OTAs doing so and the drawn bench one, which
+       is why their summing nodes differ by 8 mV in cycle 13 at tt. With the feedback node started
+       at 0.599 V by .ic in both decks, the two benches read 0.610 and 0.546 us (drawn) and 0.610 and
+       0.561 us (whole) at tt on the schematic, and ota1 draws 10.8 uA in cycle 9 instead of 7.9 uA.
+     - Open. The committed benches keep the start from the operating point. Which start stands for
+       the loop after its 64-cycle hold-off is not settled yet.
+     - settling, tt, slow_cold and fast_hot, schematic, 50-cycle reset runs and .ic runs outside
+       the committed decks
+   * - ota2_noise read a flicker corner of 74 kHz and 771 uV in the band at slow_cold
+     - The unbounded common-mode servo of the single-instance deck drove ota2's feedback node to
+       -0.54 V, which turned on the open refresh switch and pulled the sink bias below VSS, so the
+       operating point settled with both outputs at 0.60 V.
+     - The servo is held within the rails in both noise decks, which gives outputs at 0.900 V and
+       52.4 uV in the band. ota2_loop, with six instances, found the right point (outputs at 0.900 V).
+     - ota2_noise and ota2_loop, slow_cold
 
 The settling figures of the two benches are given below, for the 0.8 V step and the 1.575 V packet.
 They come from ``signoff sim signoff/adc.toml settling`` and ``signoff sim signoff/integrator1.toml
