@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# model_bench.py    block runs, transistor conversions and the model
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import loop, measure, transfer  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+INPUTS = (-0.6, 0.0, 0.6)
+
+# Block runs
+# Each deck runs as signoff would run it alone, from the header and netlist
+# of this corner, in a folder of its own.
+DECKS = {
+    "ota1_loop":   "bench/ota1_loop.sp",
+    "ota2_loop":   "bench/ota2_loop.sp",
+    "settling":    "bench/settling.sp",
+    "ota1_noise":  "bench/ota1_noise.sp",
+    "dc_transfer": "bench/dc_transfer.sp",
+}
+
+FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def write_deck(name, header, netlist, folder):
+    source = (ROOT / DECKS[name]).read_text().splitlines()
+    body = []
+    for line in source[1:]:
+        line = line.replace("$ROOT", str(ROOT))
+        line = re.sub(r"^\.include\s+(bench/\S+)", lambda m: f".include {ROOT / m.group(1)}", line)
+        body.append(line)
+    deck = [source[0], f".include {header}", f".include {netlist}"] + body
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text("\n".join(deck) + "\n")
+
+
+def run_deck(name, header, netlist, base):
+    folder = base / name
+    write_deck(name, header, netlist, folder)
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise BenchError(f"{name}: ngspice exited with {status}, see {folder / 'run.log'}")
+    return folder
+
+
+def figures(folder):
+    """Every 'name = value' line of a run's log, by name."""
+    found = {}
+    for line in (folder / "run.log").read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            found.setdefault(match.group(1), []).append(float(match.group(2)))
+    return found
+
+
+def one(found, name, pick=min):
+    values = found.get(name)
+    if not values:
+        raise BenchError(f"{name} was not printed")
+    if any(not math.isfinite(value) for value in values):
+        raise BenchError(f"{name} is not finite")
+    return pick(values)
+
+
+def worst_difference(model_volts, transistor_volts):
+    """Largest |model - transistors| over the inputs, in percent of full scale."""
+    model_volts = numpy.asarray(model_volts, dtype=float)
+    transistor_volts = numpy.asarray(transistor_volts, dtype=float)
+    if model_volts.shape != transistor_volts.shape or model_volts.size == 0:
+        raise BenchError("model and transistor conversions do not pair up")
+    return float(numpy.max(numpy.abs(model_volts - transistor_volts))) / transfer.FULL_SCALE * 100
+
+
+def corner_figures(header, netlist, base):
+    """Model parameters of this corner from its block runs."""
+    ota1 = figures(run_deck("ota1_loop", header, netlist, base))
+    ota2 = figures(run_deck("ota2_loop", header, netlist, base))
+    settling = figures(run_deck("settling", header, netlist, base))
+    noise = figures(run_deck("ota1_noise", header, netlist, base))
+
+    # integrator 2 settles with one pole at its loop's lower crossover
+    gbw2 = one(ota2, "gbw_mhz") * 1e6
+    settle2_us = loop.SETTLING_CONSTANTS / (2 * math.pi * gbw2) * 1e6
+
+    return loop.Corner(
+        temp_c=float(environment("SIGNOFF_TEMP")),
+        gain1_db=one(ota1, "gain_db"),
+        gain2_db=one(ota2, "gain_db"),
+        settle1_us=one(settling, "settle_us", max),
+        settle2_us=settle2_us,
+        thermal1_v_rthz=one(noise, "thermal_estimate_nv") * 1e-9,
+        flicker1_corner_hz=one(noise, "flicker_corner_estimate_khz") * 1e3,
+        kt_c=True,
+    )
+
+
+def transistor_words(header, netlist, base):
+    folder = run_deck("dc_transfer", header, netlist, base)
+    table = measure.read_table(folder / measure.WAVES)
+    _, words = measure.words(table, float(environment("SIGNOFF_VDD")) / 2)
+    if len(words) != len(INPUTS):
+        raise BenchError(f"dc_transfer gave {len(words)} words, not {len(INPUTS)}")
+    return words
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    base = Path(environment("SIGNOFF_DIR"))
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+
+    corner = corner_figures(header, netlist, base)
+    transistors = transistor_words(header, netlist, base)
+
+    # The nominal corners draw no mismatch, so the model's offset terms stay
+    # at zero here and the transistors' own offset counts against it.
+    model = loop.dc_words(INPUTS, corner, seed)
+    record, x1_sine, x2_sine = loop.sine_record(corner, seed)
+    x1_sweep, x2_sweep = loop.sweep_maxima(corner)
+
+    print("* model figures; clocked noise is an estimate from .noise")
+    for volts, word, word_model in zip(INPUTS, transistors, model):
+        print(f"* input {volts:+.2f} V  transistors {word}  model {word_model}")
+    print(f"* gain {corner.gain1_db:.1f} and {corner.gain2_db:.1f} dB, settling {corner.settle1_us:.3f}"
+          f" and {corner.settle2_us:.3f} us, {corner.thermal1_v_rthz * 1e9:.1f} nV/rtHz,"
+          f" flicker corner {corner.flicker1_corner_hz / 1e3:.2f} kHz")
+    print(f"sndr_db = {loop.sndr_db(record):.3f}")
+    print(f"dc_error_pct = {worst_difference(transfer.word_to_volts(numpy.array(model)), transfer.word_to_volts(numpy.array(transistors))):.5f}")
+    print(f"x1_max_sweep_v = {x1_sweep:.4f}")
+    print(f"x2_max_sweep_v = {x2_sweep:.4f}")
+    print(f"x1_max_sine_v = {x1_sine:.4f}")
+    print(f"x2_max_sine_v = {x2_sine:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
