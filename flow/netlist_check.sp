@@ -1,76 +1,121 @@
-netlist check of the synthesized decimator against its RTL
+netlist check of the synthesized decimator as transistors, one conversion
 * ----------------------------------------------------------------------------
-* netlist_check.sp    synthesized decimator against the RTL, one word
+* netlist_check.sp    transistor decimator alone, one whole conversion
 * ----------------------------------------------------------------------------
 
 .include $ROOT/build/decimator/decimator.spice
-.include $ROOT/bench/decimator_cosim.spice
 
-* BIT repeats 1, 0, 0 from the first cycle on, so the reset cycles also see
-* decisions that must not be counted.
-.param period = 3.876u
-.param first  = 4u
-.param edge   = 5n
+* Edges are counted from edge 0, the last rising edge before the release of
+* RST_N. Two synchronizer edges, the hold-off, the idle edge that takes the
+* START pulsed in the hold-off and two reset cycles put the first integrating
+* edge at holdoff + 5.
+.param period  = 3.876u
+.param first   = 2u
+.param edge    = 5n
+.param holdoff = 64
+.csparam period  = {period}
+.csparam first   = {first}
+.csparam holdoff = {holdoff}
 
 * Supplies and stimulus
+* BIT repeats 1, 1, 0 and changes 20 ns after each rising edge, as the
+* comparator does, so the reset and hold-off cycles see decisions too.
 vdd  vdd 0 {vdd}
 vclk clk_s 0 pulse(0 {vdd} {first - edge / 2} {edge} {edge} {period / 2 - edge} {period})
-vrst rst_s 0 pwl(0 {vdd} 1u {vdd} {1u + edge} 0 3u 0 {3u + edge} {vdd})
-vst  start_s 0 pwl(0 0 2u 0 {2u + edge} {vdd})
-vbit bit_s 0 pulse(0 {vdd} {first + 20n} {edge} {edge} {period - edge} {3 * period})
+vrst rst_s 0 pwl(0 0 {first + 1u} 0 {first + 1u + edge} {vdd})
+vst  start_s 0 pwl(0 0 {first + 10 * period + 150n} 0 {first + 10 * period + 150n + edge} {vdd}
++                 {first + 11 * period + 150n} {vdd} {first + 11 * period + 150n + edge} 0)
+vbit bit_s 0 pulse(0 {vdd} {first + 20n} {edge} {edge} {2 * period - edge} {3 * period})
 rclk clk_s clk 1k
 rrst rst_s rst_n 1k
 rst  start_s start 1k
 rbit bit_s bit 1k
 
-xgates clk rst_n start bit g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 gdone grstint
+* Timing aid
+* With only the clock's own corners the steps across each edge were about
+* 1 ns, and flip-flops on one clock net took each other's new state in the
+* same edge (both synchronizer flops set at the first edge, the hold-off
+* counter going 0, 1, 3, 1, 3). Corners 0.5 ns apart from 3 ns before to
+* 4.5 ns after every CLK edge keep the steps short there.
+vaid0 aid0 0 pulse(0 1 {first - 3n} 0.5n 0.5n 0.5n {period / 2})
+vaid1 aid1 0 pulse(0 1 {first - 1.5n} 0.5n 0.5n 0.5n {period / 2})
+vaid2 aid2 0 pulse(0 1 {first} 0.5n 0.5n 0.5n {period / 2})
+vaid3 aid3 0 pulse(0 1 {first + 1.5n} 0.5n 0.5n 0.5n {period / 2})
+vaid4 aid4 0 pulse(0 1 {first + 3n} 0.5n 0.5n 0.5n {period / 2})
+raid0 aid0 0 1meg
+raid1 aid1 0 1meg
+raid2 aid2 0 1meg
+raid3 aid3 0 1meg
+raid4 aid4 0 1meg
+
+xdec clk rst_n start bit d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 done rstint
 + vdd 0 decimator
-xrtl clk rst_n start bit r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 rdone rrstint
-+ vdd 0 decimator_rtl image="$ROOT/build/decimator/decimator.vvp"
+
+.options klu
 
 .control
 set num_threads=1
-save gdone rdone grstint rrstint g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15
-+ r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15
-tran 100n 1.26m 0 1u
+save clk bit rstint done d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+let integrate_edge = holdoff + 5
+let done_edge_expected = integrate_edge + 256
+let t_stop = first + (done_edge_expected + 0.75) * period
+tran 20n $&t_stop 0 50n
 
-* A measure that fails keeps these unequal values and counts as a mismatch
-let gates_rstint_fall = -1
-let rtl_rstint_fall = -2
-let gates_done_rise = -1
-let rtl_done_rise = -2
-meas tran gates_rstint_fall when v(grstint)=0.9 fall=1
-meas tran rtl_rstint_fall when v(rrstint)=0.9 fall=1
-meas tran gates_done_rise when v(gdone)=0.9 rise=1
-meas tran rtl_done_rise when v(rdone)=0.9 rise=1
+* Edges of RSTINT and DONE
+* A measure that fails keeps the value set before it.
+let rstint_fall = -1
+let done_rise = -1
+let done_second = -1
+meas tran rstint_fall when v(rstint)=0.9 fall=1
+meas tran done_rise when v(done)=0.9 rise=1
+meas tran done_second when v(done)=0.9 rise=2
+let rstint_edge = floor((rstint_fall - first) / period)
+let done_edge = floor((done_rise - first) / period)
 
-* Word of each at the end of the run
-let last = length(v(gdone)) - 1
-let gates_word = 0
-let rtl_word = 0
-let mismatches = 0
+* Expected word from BIT at the falling edges of the integrating cycles
+let expected = 0
+let unread = 0
+let k = 0
+while k lt 256
+  let t_sample = first + (integrate_edge + k + 0.5) * period
+  let sample = -1
+  meas tran sample find v(bit) at=$&t_sample
+  if sample lt -0.5
+    let unread = unread + 1
+  end
+  if sample gt 0.9
+    let expected = expected + 257 - k
+  end
+  let k = k + 1
+end
+
+* Word at the end of the run
+let last = length(v(done)) - 1
+let word = 0
 let weight = 1
 let index = 0
-while index < 16
-  let gate_bit = v(g{$&index})[last] gt 0.9
-  let rtl_bit = v(r{$&index})[last] gt 0.9
-  let gates_word = gates_word + weight * gate_bit
-  let rtl_word = rtl_word + weight * rtl_bit
-  if gate_bit ne rtl_bit
-    let mismatches = mismatches + 1
-  end
+while index lt 16
+  let word = word + weight * (v(d{$&index})[last] gt 0.9)
   let weight = weight * 2
   let index = index + 1
 end
-if abs(gates_rstint_fall - rtl_rstint_fall) gt 10n
+
+let mismatches = unread
+if word ne expected
   let mismatches = mismatches + 1
 end
-if abs(gates_done_rise - rtl_done_rise) gt 10n
+if rstint_edge ne integrate_edge
   let mismatches = mismatches + 1
 end
-print gates_word rtl_word mismatches
-let timepoints = length(v(gdone))
+if done_edge ne done_edge_expected
+  let mismatches = mismatches + 1
+end
+if done_second ne -1
+  let mismatches = mismatches + 1
+end
+print word expected rstint_edge done_edge mismatches
+let timepoints = length(v(done))
 print timepoints
-rusage totaltime traniter
+rusage all
 .endc
 .end

@@ -20,9 +20,9 @@ abc -liberty $liberty -dont_use *lpflow* -dont_use *probe*
 opt_clean -purge
 
 # Clock buffers
-# Driven straight from the 1 kOhm bench source with 5 ns edges, the flops
-# triggered at different points of the ramp and raced each other at
-# transistor level, so CLK and the inverted clock each get a clkbuf_4.
+# The SPICE netlist gets no clock tree from the flow, so CLK enters through a
+# clkbuf_4, and the clock and the inverted clock each get another to drive
+# their registers.
 setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK
 clkbufmap -buf sky130_fd_sc_hd__clkbuf_4 X:A -inpad sky130_fd_sc_hd__clkbuf_4 X:A
 opt_clean -purge

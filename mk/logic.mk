@@ -74,8 +74,14 @@ cosim-check: cosim
 	$(call logic_deck,bench/cosim_check.sp,$(LOGIC_BUILD)/cosim_check,cosim check run)
 	grep -Eq '^word_error += 0\.0+e\+00$$' $(LOGIC_BUILD)/cosim_check/run.log
 
-netlist-check: cosim decimator-netlist
+# The transistor netlist alone for one conversion at tt, outside CI
+netlist-check: decimator-netlist
+	grep -qx '\.param holdoff = $(LOGIC_HOLDOFF)' flow/netlist_check.sp
+	uptime
 	$(call logic_deck,flow/netlist_check.sp,$(LOGIC_BUILD)/netlist_check,netlist check run)
+	uptime
+	grep -E '^(Total (elapsed|CPU) time|Transient (timepoints|iterations)|Load time)' \
+	    $(LOGIC_BUILD)/netlist_check/run.log
 	grep -Eq '^mismatches += 0\.0+e\+00$$' $(LOGIC_BUILD)/netlist_check/run.log
 
 # First conversion after supply ramps, outside CI
