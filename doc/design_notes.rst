@@ -339,8 +339,9 @@ are schematic simulations unless a note says otherwise.
 The settling figures of the two benches are given below, for the 0.8 V step and the 1.575 V packet.
 They come from ``signoff sim signoff/adc.toml settling`` and ``signoff sim signoff/integrator1.toml
 settling`` (with ``--schematic`` for the schematic rows) and, for the drawn bench on the extraction,
-from ``signoff run signoff/integrator1.toml``, all on 23 December 2026 with ota1 at 7.8 uA at tt and
-a machine load of 3 to 6.5 on 8 cores.
+from ``signoff run signoff/integrator1.toml``, all on 23 December 2026 at a machine load of 3 to 6.5
+on 8 cores. The rows without a current are from the ota1 that drew 7.8 uA at tt, and the last two
+from the resized ota1 (first-stage loads W 4 L 2, output stage W 11 with ten sinks).
 
 .. list-table::
    :header-rows: 1
@@ -366,12 +367,20 @@ a machine load of 3 to 6.5 on 8 cores.
      - 1.184, 0.927
      - 1.768 (missed), 1.407
      - 0.790, 0.625
+   * - Whole bench, extracted, ota1 at 10.8 uA
+     - 0.902, 0.692
+     - 1.257, 1.152
+     - 0.627, 0.394
+   * - Drawn bench, extracted, ota1 at 10.8 uA
+     - 0.900, 0.666
+     - 1.260, 1.112
+     - 0.624, 0.403
 
-At slow_cold the extracted step rings. The output overshoots by 155 mV about 0.85 us into P2,
-against 67 mV on the schematic, and a later lobe of 1.4 mV near 1.6 us leaves the 158 uV band last,
-so the row is missed by 0.27 us. The summing nodes' common mode also creeps from 0.917 to 0.928 V over
-the last 0.4 us of P2, where the schematic holds 0.919 V (drawn bench, slow_cold, waveforms saved
-outside the deck).
+With the 7.8 uA ota1 the extracted step rang at slow_cold. The output overshot by 155 mV about
+0.85 us into P2, against 67 mV on the schematic, and a later lobe of 1.4 mV near 1.6 us left the
+158 uV band last, so the row was missed by 0.27 us. The summing nodes' common mode also crept from
+0.917 to 0.928 V over the last 0.4 us of P2, where the schematic held 0.919 V (drawn bench,
+slow_cold, waveforms saved outside the deck). The resized ota1 settles there in 1.260 us.
 
 6. Layout
 =========
