@@ -111,6 +111,162 @@ are schematic simulations unless a note says otherwise.
      - The charge steps take 15 ns, which keeps the step within 1.5% at every corner (0.791 V at
        ff_hot_low). 50 ns also kept the charge, and the time still counts from the edge's start.
      - settling, crossing ff_hot_low and slow_cold
+   * - Offset sample 1 read -9.38 mV with the drawn cells extracted
+     - The four first-stage loads of W = 2, L = 1 (2 um2 each) were the largest mismatch term. The
+       loads and the input pair run near the same gm/ID, so the loads' threshold mismatch refers to
+       the input almost one for one.
+     - Loads of W = 4, L = 2, four times the area at the same W/L, with the cross pair still equal to
+       the diodes. The ten samples read -1.54, 0.77, 0.44, 0.06, -5.24, 2.76, -0.99, 1.05, -3.20 and
+       3.36 mV (standard deviation 2.61 mV), and the gain row keeps 82.8 dB at slow_cold. The input
+       pair (32 um2) is unchanged.
+     - offset, tt, ten samples, extracted
+   * - The L = 2 loads nearly doubled the output current at the same output width
+     - The L = 0.5 output device copies the loads' gate voltage, and an L = 2 load needs more of it
+       than an L = 1 load of the same W/L. At W = 14 the output device carries 5.60 uA against
+       2.94 uA beside the L = 1 loads at tt, and 4.98 against 2.58 uA at ss and 0 C.
+     - The output width is set from the current, so W = 7 matches the former W = 14, and the sink
+       count follows the width. At that current (seven sinks, 7.86 uA) the extracted step settled
+       in 1.442 us at tt against 1.185 us with the former loads, because the larger loads add gate
+       capacitance on d1p and d1n.
+     - operating point of one load pair and its output device alone at tt, ss and ff; settling, tt,
+       extracted
+   * - The extracted first integrator settled the 0.8 V step in 1.768 us at slow_cold (packet 1.407 us)
+     - The charge step pushes the outputs 1.0 to 1.4 V further apart in the wrong direction through
+       Ch1 before the OTA responds. The falling output then slews on its sinks alone, about 2 uA a
+       side at slow_cold, and overshoots by about 0.18 V when the first stage leaves saturation.
+       Cc moves the overshoot a little but not the slew.
+     - Output device W = 11 with ten sinks a side (4.4 uA a side at tt) beside the W = 4, L = 2
+       loads. The attempts are in the table below. ota1 now draws 10.79 uA at tt against 7.81 uA
+       before, which misses its 4.9 uA budget by 5.9 uA.
+     - settling, every corner, extracted
+
+The settling attempts below are extracted, with sampler1 and ota1 drawn from each variant's schematic
+and the other blocks as schematics. They come from ``signoff sim`` of the settling bench at slow_cold
+on copies of signoff/adc.toml that point at each variant, with the charge edges after P2, on
+23 December 2026 with three cores at a load of 5 to 7. Each run took about 110 s. Every variant has
+the W = 4, L = 2 loads except the first row, which is the former block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 30 22
+
+   * - Output W (um)
+     - Sinks a side
+     - Cc (pF)
+     - settle_us, step and packet
+     - ota1 at slow_cold (uA)
+   * - 14 (W 2, L 1 loads)
+     - 7
+     - 0.34
+     - 1.768, 1.407 (missed)
+     - 5.55
+   * - 8
+     - 7
+     - 0.34
+     - 1.674, 1.339 (missed)
+     - 6.17
+   * - 8
+     - 8
+     - 0.34
+     - 1.672, 1.340 (missed)
+     - 6.18
+   * - 8
+     - 8
+     - 0.27
+     - 1.855, 1.428 (missed)
+     - 6.18
+   * - 8
+     - 8
+     - 0.41
+     - 1.591, 1.360 (missed)
+     - 6.17
+   * - 9
+     - 8
+     - 0.34
+     - 1.481, 1.260
+     - 6.68
+   * - 9
+     - 8
+     - 0.41
+     - 1.438, 1.261
+     - 6.68
+   * - 10
+     - 8
+     - 0.34
+     - 1.341, 1.199
+     - 7.18
+   * - 10
+     - 9
+     - 0.41
+     - 1.345, 1.206
+     - 7.19
+   * - 10
+     - 10
+     - 0.34
+     - 1.340, 1.198
+     - 7.20
+   * - 11 (committed)
+     - 10
+     - 0.34
+     - 1.257, 1.152
+     - 7.71
+   * - 12
+     - 6
+     - 0.34
+     - 1.185, 1.129
+     - 8.17
+
+W = 11 keeps 0.24 us of margin at slow_cold, and W = 10 only 0.16 us on a bench whose charge edge
+had moved the figure by 0.12 us. The committed block gives the figures below, extracted, from
+``signoff sim signoff/adc.toml BENCH --corner CORNER`` and, for the second row, the drawn-cell bench
+of ``signoff sim signoff/integrator1.toml settling``, on three cores at a load of 6 to 7. The
+settling runs took 107 to 113 s by ``rusage all`` (46,200 to 46,800 timepoints) and the drawn-cell
+runs 35 to 38 s. Phase margins are P1 and P2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - settling.settle_us, step and packet
+     - 0.902, 0.692
+     - 1.257, 1.152
+     - 0.627, 0.394
+   * - settling.settle_us, drawn-cell bench
+     - 0.900, 0.666
+     - 1.260, 1.112
+     - 0.624, 0.403
+   * - settling.ota1_ua
+     - 10.79
+     - 7.71
+     - 15.60
+   * - ota1_loop.pm_deg
+     - 75.05, 65.55
+     - 75.82, 65.60
+     - 73.46, 65.22
+   * - ota1_loop.gain_db
+     - 83.62
+     - 82.80
+     - 83.63
+   * - ota1_loop.gain_swing_db
+     - 83.07
+     - 81.97
+     - 83.13
+   * - ota1_loop.pm_swing_deg
+     - 65.23, 65.28
+     - 64.92, 64.96
+     - 65.00, 65.04
+   * - ota1_loop.gbw_mhz
+     - 3.83, 3.28
+     - 2.95, 2.48
+     - 4.99, 4.35
+
+The ten offset samples in the first row of failures above ran with ``signoff sim signoff/adc.toml offset
+--corner tt --samples 10 -j 2`` on a copy of the configuration holding the same netlist, in 32
+minutes of wall time at a load near 6, 352 to 396 s and about 91,000 timepoints a sample.
 
 3. Samplers and comparator
 ==========================
@@ -484,6 +640,13 @@ against a 5% tolerance. At slow_cold the step reads 0.777 V on the schematic, 0.
 extracted, 0.787 V with ota1 extracted and 0.766 V with both, so the array's wiring takes about 2% from
 the step. Each extracted cell alone still meets the row at slow_cold, and the two together add about
 0.3 us to the schematic's settling.
+
+With the W = 4, L = 2 loads, the W = 11 output devices and ten sinks a side, ota1 is 243.2 um by
+106.2 um (25,832 um2) by the layout script's report and signoff's ota1.area_um2, and sampler1 is
+unchanged at 33,024 um2. The script placed the resized devices and the new sinks with no change of
+its own, since it finds each device by its instance name. DRC, LVS and extraction pass in
+``signoff run signoff/integrator1.toml --only drc,lvs,pex``, and the planted Ch1 fault is still caught
+as lvs:sampler1 by ``--only faults``.
 
 7. Crossings
 ============
