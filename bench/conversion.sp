@@ -7,7 +7,9 @@ lorsig conversion: whole ADC as transistors, one conversion at +0.3 V
 .include bench/harness.spice
 
 .param n1 = {holdoff}
-.csparam tstop = {(n1 + 260) * tclk}
+* START falls in the hold-off's last cycles, since RST_N's release passes two
+* synchronizer flops first, and starts the conversion at the first idle edge.
+.csparam tstop = {(n1 + 262) * tclk}
 
 VSTART start_s 0 pwl(0 0
 + {n1 * tclk} 0 {n1 * tclk + tedge} {vdd} {(n1 + 1) * tclk} {vdd} {(n1 + 1) * tclk + tedge} 0)

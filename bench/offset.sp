@@ -8,7 +8,9 @@ lorsig offset: one conversion at 0 V, decimator co-simulated
 .include bench/decimator_cosim.spice
 
 .param n1 = {holdoff}
-.csparam tstop = {(n1 + 260) * tclk}
+* START falls in the hold-off's last cycles, since RST_N's release passes two
+* synchronizer flops first, and starts the conversion at the first idle edge.
+.csparam tstop = {(n1 + 262) * tclk}
 
 VSTART start_s 0 pwl(0 0
 + {n1 * tclk} 0 {n1 * tclk + tedge} {vdd} {(n1 + 1) * tclk} {vdd} {(n1 + 1) * tclk + tedge} 0)

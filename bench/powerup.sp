@@ -15,7 +15,10 @@ lorsig powerup: first conversion after a supply ramp
 .param tedge = 5n
 .param tramp = 1u
 .param vin   = 0.3
-.csparam tstop = {0.9 * tramp + 280 * tclk}
+* hold-off of the decimator in cycles, as in the RTL, two synchronizer cycles,
+* two reset cycles and 256 integrating cycles
+.param holdoff = 64
+.csparam tstop = {0.9 * tramp + (holdoff + 264) * tclk}
 
 * ----------------------------------------------------------------------------
 * Bench
