@@ -3,6 +3,8 @@
 # model_bench.py    block runs, transistor conversions and the model
 # ---------------------------------------------------------------------------
 
+import dataclasses
+import json
 import math
 import os
 import re
@@ -135,6 +137,7 @@ def main():
 
     corner = corner_figures(header, netlist, base)
     transistors = transistor_words(header, netlist, base)
+    (base / "corner.json").write_text(json.dumps(dataclasses.asdict(corner), indent=1) + "\n")
 
     # The nominal corners draw no mismatch, so the model's offset terms stay
     # at zero here and the transistors' own offset counts against it.

@@ -275,6 +275,11 @@ echo "pm_swing_deg = $&swtop"
 echo "pm_swing_deg = $&swbot"
 echo "gain_swing_db = $&gaintop"
 echo "gain_swing_db = $&gainbot"
+
+* loop gain of both phases for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt tdba tpha tdbb tphb
 .endc
 
 .end
