@@ -172,6 +172,11 @@ save v(x1p) v(x1n) v(p1) v(p2) i(vdd1) i(vdd2) i(vddb) i(vddc)
 tran 1n $&tstop 0 2n
 
 let vd = v(x1p) - v(x1n)
+
+* output waveform for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata settling.txt vd
 let failed = 0
 
 * ----------------------------------------------------------------------------

@@ -19,6 +19,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import loop, transfer   # noqa: E402
 
 SIZE = (5.0, 3.0)
+
+# cycle of the settling bench's 0.8 V step
+STEP_CYCLE = 11
 DPI = 90
 
 
@@ -112,13 +115,16 @@ def loop_gain_plot(run, path):
 
 def settling_plot(run, path):
     data = read_columns(Path(run) / "settling.txt")
-    time = data["time"] * 1e6
+    period = 1e6 / transfer.CLOCK_HZ
+    start = (STEP_CYCLE + 1) * period
+    time = data["time"] * 1e6 - start
+    shown = (time > -0.2) & (time < period / 2)
     figure, axis = plt.subplots(figsize=SIZE)
-    axis.plot(time, data["vd"], lw=0.8)
-    axis.set_xlabel("time (us)")
+    axis.plot(time[shown], data["vd"][shown], lw=0.8)
+    axis.set_xlabel("time from the start of P2 (us)")
     axis.set_ylabel("x1' differential (V)")
     axis.grid(alpha=0.3)
-    save(figure, path, f"settling, {run}")
+    save(figure, path, f"settling, 0.8 V step, ota1 and sampler1 extracted, {run}")
 
 
 def main():
