@@ -365,6 +365,74 @@ minutes of wall time at a load near 6, 352 to 396 s and about 91,000 timepoints 
      - The RTL testbench reads HOLDOFF_CYCLES from the design, and the gate test is compiled with the
        value that make takes from the RTL.
      - make rtl-test, make gate-test
+   * - The transistor netlist alone at tt counted 0, 3, 2 in the hold-off, held the integrators in
+       reset for one cycle instead of two, and set the hold-off flag again during integration
+     - The gate-level Icarus test passed, and so did the SPICE netlist converted back into Verilog
+       with each pin named by the kit's SPICE port order, so the connections were right. The netlist
+       had no clock buffering. CLK came from the 1 kOhm source with 5 ns edges straight to the
+       flip-flops' clock pins, and one clkinv_1 drove all 25 falling-edge flip-flops, so the
+       flip-flops were taken to trigger at different points of the slow ramp and race.
+     - Synthesis inserts clkbuf_4 buffers on CLK and on the inverted clock (clkbufmap, with
+       clkbuf_sink on the flip-flops' clock pins). This alone did not cure the run (next row).
+     - decimator netlist alone, tt, 103 cycles, about 10 minutes
+   * - With the clock buffers the same 103-cycle run still counted 2, 3, 1, 1 in the hold-off. The
+       first run of the netlist check gave no word in 1,423 s, because RSTINT never fell. Both
+       synchronizer flip-flops set at the first edge, and the counter went 0, 1, 3, 1, 3.
+     - The steps across each clock edge were about 1 ns, set by the clock source's own corners and
+       longer than the delays inside a flip-flop, so flip-flops on one clock net took each other's
+       new state in the same edge. The error is the simulator's. With trtol = 1 (three times the
+       run time) the synchronizer was right but the counter still skipped (3, 5, 7).
+     - The netlist check adds a timing aid with corners 0.5 ns apart from 3 ns before to 4.5 ns after
+       every CLK edge. Seven cycles then gave the synchronizer and counter states of the RTL, at 259
+       timepoints a cycle.
+     - make netlist-check, tt, seven-cycle sections
+   * - The netlist writer stopped at the tie cell of the reset synchronizer
+     - The synchronizer's constant 1 needs a conb_1 whose LO output is unused, and the writer refused
+       any unconnected pin.
+     - The writer leaves the unused output of a tie cell open and does not count the cell's two
+       resistors as transistors. The netlist has 218 cells and 2,591 transistors, and a test bounds
+       it at that count.
+     - make decimator-netlist
+   * - The netlist check's word read 22,246 against 22,187 for its BIT pattern, 59 high, while RSTINT
+       fell and DONE rose at the right edges
+     - Not found. The sequencing registers on the rising clock were right, so the error lies in the
+       accumulators on the inverted clock or in their timing against the aid. The run saved no
+       internal node.
+     - Open. A rerun that saves acc1 and acc2 at every falling edge shows the first wrong decision.
+     - make netlist-check, tt, 2,850 s
+
+The netlist check (``make netlist-check``) simulates the decimator's transistor netlist from synthesis
+alone at tt for one whole conversion, with no layout. RST_N is released 1 us after a rising edge,
+START is pulsed in the hold-off, and BIT repeats 1, 1, 0 through 1 kOhm, changing 20 ns after each
+rising edge. The expected word is the transfer of the architecture's section 2 computed from BIT at
+the falling edges of the 256 integrating cycles. Counted from the last rising edge before the
+release, RSTINT must fall after edge 69 and DONE must rise once, after edge 325. The run on the
+final netlist (218 cells, 2,591 transistors) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Result
+     - Expected
+   * - Word
+     - 22,246
+     - 22,187
+   * - Edge after which RSTINT fell
+     - 69
+     - 69
+   * - Edge after which DONE rose, and rises
+     - 325, one
+     - 325, one
+   * - Timepoints, Newton iterations
+     - 87,699 and 307,493
+     -
+   * - Run time by rusage all
+     - 2,850 s (47.5 minutes) on one core, load 3.3 to 6.3
+     -
+
+The check therefore fails on the word, and its mismatches figure reads 1.
 
 5. Loop and benches
 ===================
