@@ -116,8 +116,8 @@ are schematic simulations unless a note says otherwise.
        loads and the input pair run near the same gm/ID, so the loads' threshold mismatch refers to
        the input almost one for one.
      - Loads of W = 4, L = 2, four times the area at the same W/L, with the cross pair still equal to
-       the diodes. The ten samples read -1.54, 0.77, 0.44, 0.06, -5.24, 2.76, -0.99, 1.05, -3.20 and
-       3.36 mV (standard deviation 2.61 mV), and the gain row keeps 82.8 dB at slow_cold. The input
+       the diodes. The ten samples read -1.49, 0.77, 0.44, 0.00, -5.24, 2.87, -0.99, 0.99, -3.25 and
+       3.36 mV (standard deviation 2.62 mV), and the gain row keeps 82.8 dB at slow_cold. The input
        pair (32 um2) is unchanged.
      - offset, tt, ten samples, extracted
    * - The L = 2 loads nearly doubled the output current at the same output width
@@ -264,9 +264,10 @@ runs 35 to 38 s. Phase margins are P1 and P2.
      - 2.95, 2.48
      - 4.99, 4.35
 
-The ten offset samples in the first row of failures above ran with ``signoff sim signoff/adc.toml offset
---corner tt --samples 10 -j 2`` on a copy of the configuration holding the same netlist, in 32
-minutes of wall time at a load near 6, 352 to 396 s and about 91,000 timepoints a sample.
+The ten offset samples in the first row of failures above come from ``signoff sim signoff/adc.toml
+offset --corner tt --samples 10 -j 3`` on the committed block, in 33 minutes of wall time at a load
+of 2 to 6, 419 to 614 s and about 90,000 timepoints a sample. A run two cycles shorter, before the
+bench waited for the reset synchronizer, gave the same samples within 0.12 mV.
 
 3. Samplers and comparator
 ==========================
