@@ -273,8 +273,8 @@ The planted fault of ota1 (tests/faults/ota1_short_input_pair.patch, the input p
 was run once on a patched copy: ota1_loop at tt read gain_db 62.0 against 83.6, phase margins 70.6 and
 83.9 degrees, so ota1_gain catches it. The model with the tt block figures of the model bench and
 that gain moves its SNDR from 79.0 to 78.9 dB and its words at -0.6, 0 and +0.6 V from 5698, 16576 and
-27454 to 5702, 16576 and 27450, because the second-order loop shapes the leakage of a 62 dB integrator
-out of the band and leaves mainly a gain error of 0.02%.
+27454 to 5702, 16576 and 27450. The leakage of a 62 dB integrator thus gives a gain error of about
+0.02% of full scale and a distortion far below the noise, so only the short row catches the slip.
 
 3. Samplers and comparator
 ==========================
