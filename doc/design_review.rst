@@ -141,10 +141,12 @@ with the test or run that now covers each, or the pending row where the part is 
        core (300 timepoints a cycle at 48 ms), so it could not run in CI and the rows conversion_typical
        and power stayed unmeasured.
      - high
-     - The timing aid of the bench harness was replaced, the hold-off shortened to 16 cycles and the
-       accumulators' asynchronous reset removed (R4 to R8).
-     - Rows conversion_typical and power in CI. The README records timepoints a cycle, time a
-       timepoint, the bench's run time and CI's wall and core time.
+     - The timing aid of the bench harness was tied to the clock and narrowed, the hold-off shortened
+       to 16 cycles and then restored to 64, and the accumulators' asynchronous reset removed (R4 to
+       R8). The transistor decimator then needed corners across its clock edges to count right.
+     - ``make conversion``, outside CI, and the pending rows conversion_typical, power and run_time.
+       The README records timepoints a cycle, time a timepoint, the bench's run time and CI's wall
+       and core time.
    * - FC2
      - The timing source of the harness repeated every 3,876 ns against a clock period of 3,875.97 ns,
        so it drifted 18 ns off the strobe by the third conversion. At slow_cold the +0.6 V conversion
@@ -159,8 +161,9 @@ with the test or run that now covers each, or the pending row where the part is 
        fixed they read -5.07 to +2.92 mV. The largest term left was ota1's first-stage loads, whose
        cross-coupled pair equalled the diodes.
      - medium
-     - ota1's first stage resized for matching, with 80 dB of gain kept at every corner.
-     - Row offset_mismatch (ten fixed-seed samples).
+     - ota1's first-stage loads are W 4 L 2, four times the area at the same W/L, with 82.8 dB of
+       gain at slow_cold. The cross-coupled pair stays equal to the diodes (pending row fc3_loads).
+     - Row offset_mismatch (ten fixed-seed samples, extracted).
    * - FC4
      - Kit devices copied with m= share one mismatch draw, so the mismatch run did not see the OTA
        tails, sinks, the bias cell's K device or the VREF decoupling vary.
@@ -170,9 +173,9 @@ with the test or run that now covers each, or the pending row where the part is 
    * - FC5
      - ota1 drew 8.6 uA at tt against its 4.9 uA budget, and nothing measured the whole ADC's power.
      - medium
-     - Power is measured by the conversion bench, and ota1's current is brought down where the settling
-       margin allows.
-     - Rows power and power_stretch.
+     - Power is measured by the conversion bench. The extracted settling at slow_cold needed more
+       ota1 current, not less (10.8 uA at tt).
+     - Rows power and power_stretch, pending with the conversion bench.
    * - FC6
      - The README's command for the main job ran for over an hour.
      - medium
@@ -183,7 +186,7 @@ with the test or run that now covers each, or the pending row where the part is 
      - RST_N is released into the decimator's registers with no synchronizer.
      - medium
      - Asynchronous assertion and release through two flops.
-     - Not built yet, on the pending list (reset_sync).
+     - Icarus testbench with releases at six phases of CLK (logic_bench, logic_reset).
    * - FC8
      - The run-time levers alone cannot reach 30 minutes for the conversion bench, and the model bench
        and the faults add to CI.
@@ -196,13 +199,15 @@ with the test or run that now covers each, or the pending row where the part is 
        finite-gain slip does not move model_agreement.
      - medium
      - The model-moving fault is caught on a short row, and its move of sndr_db is recorded once.
-     - Not built yet (the model), on the pending list (model, faults).
+     - Fault tests/faults/ota1_short_input_pair.patch caught by ota1_gain. Its model figures are in
+       the design notes (section 2).
    * - FC10
      - Once ota1 and sampler1 are drawn, a fault patched into their schematics changes nothing that is
        simulated.
      - high
-     - A circuit fault sits in a block that stays schematic (ota2), and the layout fault patches the
-       layout script and rebuilds the layout.
+     - A circuit fault sits in a block that stays schematic (ota2), the layout fault patches the
+       layout script, and the fault of ota1 patches the schematic that the layout script reads. Both
+       of the latter rebuild the layout.
      - Faults check of signoff/adc.toml and signoff/integrator1.toml.
    * - FC11
      - The hold-off counts from the release of RST_N, so a release during a 1 ms supply ramp ends the
@@ -210,13 +215,12 @@ with the test or run that now covers each, or the pending row where the part is 
      - high
      - RST_N is held low until VDD is within range, as the SoC's power-on reset does. The power-up run
        releases it at 90% of VDD.
-     - ``make powerup``, recorded in the design notes. The datasheet's pin timing is on the pending
-       list (datasheet).
+     - ``make powerup``, recorded in the design notes, and the pin timing of the datasheet.
    * - FC12
      - A START pulsed during the hold-off is ignored and DONE never rises.
      - medium
      - A START during the hold-off is remembered and starts the first conversion when it ends.
-     - Not built yet, on the pending list (start_latch).
+     - Icarus cases with START in the hold-off and in the synchronizer's cycles (logic_bench).
 
 4. Review of the shortened hold-off
 ===================================
