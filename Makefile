@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps test signoff pending convert conversion clean
+.PHONY: all deps test signoff pending convert conversion plots clean
 
 all: decimator-netlist cosim layout
 
@@ -90,6 +90,19 @@ build/conversion/conversion.toml: signoff/adc.toml Makefile
 
 conversion: all build/conversion/conversion.toml
 	$(SIGNOFF) sim build/conversion/conversion.toml conversion --corner tt --out build/conversion/run -j 1
+
+# ---------------------------------------------------------------------------
+# Datasheet curves
+# ---------------------------------------------------------------------------
+
+# The model, ota1_loop and settling at tt, then the PNG files in doc/
+PLOTS := build/plots
+
+plots: all
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(SIGNOFF) sim signoff/adc.toml model ota1_loop settling --corner tt --out $(PLOTS)/run -j 1
+	$(PYTHON) doc/plots.py --model $(PLOTS)/run/spec/model/tt \
+	  --loop $(PLOTS)/run/spec/ota1_loop/tt --settling $(PLOTS)/run/spec/settling/tt
 
 clean:
 	rm -rf build
