@@ -1,0 +1,119 @@
+# lorsig ADC datasheet
+
+## 1. Description
+
+lorsig is a 12-bit second-order incremental sigma-delta ADC for SKY130, made for the sensor hub of a
+wearable SoC. It converts one channel at a time at 1 kS/s from a 258 kHz clock and runs from 1.62 to
+1.98 V over 0 to 70 C. A conversion takes two reset cycles and 256 integrating cycles. The loop is a
+cascade of integrators with feedback, with all coefficients 0.5, built from two switched-capacitor
+integrators on NMOS-input two-stage OTAs with buffered Miller compensation, a StrongARM comparator and a
+beta-multiplier bias. A counting decimator in sky130_fd_sc_hd cells turns the 256 decisions into a
+16-bit word S and raises DONE.
+
+The input reads as u = VREF (2 S - 33152) / 32640, with VREF = 0.9 V. Full scale is 1.35 V
+differential (±0.675 V), and one 12-bit LSB is 329.6 uV. The 12-bit code is round(2048 + u / LSB),
+limited to 0 to 4095.
+
+## 2. Pins
+
+The ports of the top cell adc (spice/adc.spice) are listed below.
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VREF | analog input | 0.9 V reference, fed through 1 kOhm, also the input common mode |
+| INP, INN | analog input | differential input around VREF, ±0.675 V full scale |
+| CLK | input | 258 kHz conversion clock |
+| RST_N | input | asynchronous reset, active low |
+| START | input | starts a conversion, sampled on a rising CLK edge |
+| D[15:0] | output | word S of the last conversion |
+| DONE | output | rises when a new word is loaded into D |
+
+## 3. Timing
+
+Phase 1 of the loop follows CLK high and phase 2 CLK low. The comparator is strobed just after each
+rising CLK edge, and the decimator registers its decision on the falling edge.
+
+| Event | Timing |
+|---|---|
+| RST_N low | clears the decimator at once. RST_N must stay low until VDD is within its range, as the SoC's power-on reset holds it. |
+| RST_N release | passes two synchronizer flops, then a hold-off of 64 cycles (248 us) keeps the integrators reset while the bias and the common-mode feedback start |
+| START | sampled on a rising CLK edge. A START during the hold-off, or in the two synchronizer cycles after the release, is kept and starts the first conversion when the hold-off ends. A START during a conversion is ignored. |
+| Conversion | 2 reset cycles and 256 integrating cycles, 258 cycles (1 ms). BIT is registered on each falling CLK edge. |
+| D and DONE | D is loaded and DONE rises on the rising edge that ends the 256th integrating cycle. D holds its word until the next one is loaded. |
+| DONE falls | at the START that a conversion from idle takes, or as integration begins when START is held high |
+
+With START held high the converter runs back to back, and every word gives exactly one rising edge of
+DONE.
+
+## 4. Performance
+
+The table below holds every row of the specification, with its limit, the worst figure at each corner,
+the worst margin and the source of the figure. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62
+V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, low). Rows marked pending are
+not met yet or not measured, and signoff/pending gives their best figures.
+
+<!-- table: written by doc/spec_table.py -->
+<!-- end of table -->
+
+## 5. Supply current
+
+The block currents below were read in the settling bench, which holds both integrators, the bias cell
+and the clock generator, with ota1 and sampler1 extracted, in the sign-off run of section 4. The
+comparator's current is from its own bench in the first cut's run, and the decimator's is an estimate
+from its netlist. Supply power counts VDD and the power that the VREF source delivers.
+
+| Block | tt (uA) | slow_cold (uA) | fast_hot (uA) | Budget at tt (uA) |
+|---|---|---|---|---|
+| ota1 | 10.78 | 7.71 | 15.60 | 4.9 |
+| ota2 | 2.25 | 1.58 | 3.50 | 2.5 |
+| bias | 0.69 | 0.49 | 0.96 | 0.6 |
+| clockgen | 0.79 | 0.71 | 1.09 | 1.5 |
+| comparator | 0.048 | 0.037 | 0.22 | 0.1 |
+| decimator (estimate) | 0.22 | | | 0.8 |
+
+The sum at tt is 14.8 uA, about 27 uW at 1.8 V with the reference, inside the 30 uW limit and above the
+20 uW stretch goal. ota1 draws 2.2 times its budget, because its extracted settling at slow_cold is
+limited by the slewing of its class-A output stage. The total is not yet measured by the whole-ADC
+conversion, so the power row stays pending.
+
+## 6. Noise
+
+The noise figures are estimates from .noise with the phases held in P2, referred to the OTA's
+differential input (`signoff sim signoff/adc.toml ota1_noise ota2_noise`, 23 December 2026). ngspice
+has no periodic noise analysis, so no clocked figure here is a simulation of the switched circuit. The
+band is 0.25 to 500 Hz.
+
+| OTA | Thermal floor (nV/rtHz) | Flicker corner (kHz) | Band (uV rms) |
+|---|---|---|---|
+| ota1 (extracted), tt, slow_cold, fast_hot | 118, 117, 122 | 12.1, 11.5, 12.5 | 30.1, 29.2, 31.7 |
+| ota2 (schematic), tt, slow_cold, fast_hot | 154, 158, 153 | 35.3, 31.6, 38.6 | 52.8, 52.4, 54.1 |
+
+The model carries the kT/C noise of Cs1 (4kT/C a cycle), ota1's thermal noise over its settling
+bandwidth and its flicker noise over the band, and gives the SNDR of section 4.
+
+## 7. Area
+
+The drawn first integrator is sampler1, 213.9 um by 154.4 um (33,024 um2), and ota1, 243.2 um by
+106.2 um (25,832 um2), as `signoff run signoff/integrator1.toml` reports them. The routed decimator is
+87.1 um by 87.1 um (7,590 um2) with 3,093 um2 of cells at 52% utilization, from the stock OpenROAD
+flow (`signoff sim signoff/adc.toml flow`). The rest is not drawn. Scaled from the drawn cells, the
+second integrator (eight 0.25 pF units and ota2) takes about 20,000 um2, and the bias cell, comparator
+and clock generator about 8,000 um2, so the whole ADC is estimated at about 0.095 mm2 before
+routing between the blocks.
+
+## 8. Curves
+
+Each curve is drawn by doc/plots.py (`make plots`, run at tt on 23 December 2026 on the tree of the sign-off run of section 4) from the run folder named under it. The transfer and the spectrum come from
+the model (model/loop.py) with the block figures of the model bench at tt, and the loop gain and the
+settling from transistor runs with ota1 and sampler1 extracted.
+
+![Transfer error and nonlinearity](transfer.png)
+
+![Spectrum of a -1 dBFS sine near 100 Hz](spectrum.png)
+
+![Loop gain of ota1 in both phases](loop_gain.png)
+
+![Settling of the 0.8 V step](settling.png)
+
+![Layout of sampler1 and ota1](layout.png)
