@@ -423,6 +423,15 @@ that gain moves its SNDR from 79.0 to 78.9 dB and its words at -0.6, 0 and +0.6 
        and ran its steps out of order.
      - flow.sh runs the stock flow's make serially, without the caller's make variables.
      - flow under make -j 2
+   * - The whole-ADC conversion with the clock-edge corners gave no word at tt
+     - RSTINT fell after edge 68, as the RTL has it, but had not risen when the run ended at cycle
+       326, two cycles after the word was due, so the counter still lost counts during integration.
+       The corners were placed from the decimator run alone, and in the whole ADC the clock also
+       drives the clock generator through the same 1 kOhm, so the buffered edges may reach the flops
+       at other times. The run saved no internal node of the decimator.
+     - Open, and listed as pending. The run took 110,366 timepoints (339 a cycle) and 450,100
+       iterations, 5,442 s by rusage all at a load of about 9 on 8 cores.
+     - make conversion, tt
 
 The netlist check (``make netlist-check``) simulates the decimator's transistor netlist from synthesis
 alone at tt for one whole conversion, with no layout. RST_N is released 1 us after a rising edge,
