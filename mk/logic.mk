@@ -10,13 +10,22 @@ LOGIC_HOLDOFF := $(shell sed -n 's/.*parameter int HOLDOFF_CYCLES *= *\([0-9][0-
 LOGIC_PORTS   := CLK RST_N START BIT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 \
                  DONE RSTINT VPWR VGND
 
-.PHONY: rtl-test gate-test decimator-netlist cosim cosim-check netlist-check powerup
+.PHONY: rtl-test logic-figures gate-test decimator-netlist cosim cosim-check netlist-check powerup
 
 # Icarus testbench
 rtl-test: $(LOGIC_BUILD)/decimator_tb.vvp
 	vvp -n $< | tee $(LOGIC_BUILD)/rtl_test.log
 	grep -qx 'failures = 0' $(LOGIC_BUILD)/rtl_test.log
 	grep -qx 'unknown_outputs = 0' $(LOGIC_BUILD)/rtl_test.log
+
+# Same run for the sign-off bench, which judges the figures itself. The
+# testbench's own failing exit is left to the rows, but a run that prints no
+# figures fails.
+logic-figures: $(LOGIC_BUILD)/decimator_tb.vvp
+	vvp -n $< > $(LOGIC_BUILD)/logic_figures.log 2>&1 || true
+	cat $(LOGIC_BUILD)/logic_figures.log
+	grep -Eq '^failures = [0-9]+$$' $(LOGIC_BUILD)/logic_figures.log
+	grep -Eq '^unknown_outputs = [0-9]+$$' $(LOGIC_BUILD)/logic_figures.log
 
 $(LOGIC_BUILD)/decimator_tb.vvp: $(LOGIC_RTL) tests/decimator_tb.sv | $(LOGIC_BUILD)
 	iverilog -g2012 -Wall -o $@ $^
