@@ -27,6 +27,10 @@ SOURCE = {
     "ota2_loop": "schematic",
 }
 EXTRACTED = "transistors, ota1 and sampler1 extracted"
+ROW_SOURCE = {
+    "model_agreement": "model against transistors",
+    "offset_mismatch": EXTRACTED + ", ten mismatch samples",
+}
 
 
 def read_values(path):
@@ -123,7 +127,7 @@ def table(values, run, pending):
             margin_text += ", pending"
         if spec.get("stretch"):
             name += " (stretch)"
-        source = SOURCE.get(bench, EXTRACTED)
+        source = ROW_SOURCE.get(spec["name"], SOURCE.get(bench, EXTRACTED))
         lines.append(f"| {name} | {limit_text(spec)} | " + " | ".join(cells) + f" | {margin_text} | {source} |")
     lines += ["", END]
     return "\n".join(lines)

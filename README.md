@@ -32,95 +32,50 @@ decays to an idle current that alone keeps the OTA stable.
 
 ## Results
 
-Every figure below is a schematic simulation with junction areas and estimated wire loads, run by
-`signoff sim signoff/adc.toml BENCH --corner CORNER` on 23 December 2026, unless the text says otherwise. No figure comes from a model or an extracted layout yet. The limits are the
-specification's, and signoff/pending lists each row that is not met or not built.
+The datasheet, doc/datasheet.md, gives the pins and their timing, every row of the specification with
+its figure at each corner and the source of that figure, the supply currents, the noise, the areas and
+the main curves. This section keeps what the datasheet does not: the run time and the layout.
 
-The block rows are given in the following table.
+The figures come from `signoff run` in a clean clone (the CI script, RESULT_RUN). The ota1 and settling
+figures, and every bench that holds the first integrator, use the extraction of the drawn sampler1 and
+ota1; ota2, the samplers' second stage, the comparator, the bias and the clock generator are
+schematics with estimated wire loads. The model's figures come from model/loop.py with the block
+figures of the model bench at each corner, and its clocked noise is an estimate from .noise. The
+limits are the specification's, and signoff/pending lists each row that is not met or not run.
 
-| Row | Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| ota1_gain | ota1_loop.gain_db | at least 80 dB | 83.9 | 83.2 | 83.8 |
-| ota1_phase_margin | ota1_loop.pm_deg, P1 and P2 | at least 50 deg | 77.5, 66.3 | 76.9, 64.8 | 77.7, 67.8 |
-| (recorded) | ota1_loop.pm_swing_deg, top and bottom of the swing | | 66.0, 66.0 | 64.4, 64.4 | 67.6, 67.6 |
-| (recorded) | ota1_loop.gbw_mhz, P1 and P2 | | 3.85, 3.29 | 2.94, 2.45 | 5.07, 4.45 |
-| ota2_phase_margin | ota2_loop.pm_deg, P1 and P2 | at least 50 deg | 84.2, 58.3 | 83.1, 56.1 | 85.4, 61.2 |
-| (recorded) | ota2_loop.pm_swing_deg | | 58.1, 58.1 | 55.7, 55.7 | 61.0, 61.0 |
-| settling | settling.settle_us, 0.8 V step and 1.575 V packet | at most 1.5 us | 0.819, 0.645 | 1.045, 1.146 | 0.565, 0.439 |
-| bias_startup | startup.start_us, 1 us and 1 ms ramps | at most 20 us | 1.32, 0 | 2.14, 0 | 0.89, 0 |
-
-A start_us of 0 means that the reference current was already within 5% of its final value when the
-supply passed 90%. The settling row is specified on the extracted first integrator, which is not drawn
-yet, so the figures above hold the schematic to it.
-
-The converter rows come from the dc_transfer bench (the modulator as transistors with the decimator RTL
-co-simulated) and the offset bench (ten fixed-seed mismatch samples at tt). Their figures are given,
-with the run that made them, in the section on the sign-off run below.
-
-The logic rows are met. `signoff sim signoff/adc.toml logic` runs the Icarus testbench of the decimator
-(15 words, failures = 0, unknown_outputs = 0), and `signoff sim signoff/adc.toml flow` runs the stock
-OpenROAD flow on sky130hd (0 routing violations, worst slack 0.868 ns at the slow corner and 0.242 ns at
-the fast corner, both hold-limited, with a 5% derate). The decimator has 206 cells and 2,532 transistors
-in 2,247 um2 of cells, and the routed block is 90 um by 90 um at 49% utilization.
-
-The currents below were measured in the settling bench, which holds both integrators, the bias cell and
-the clock generator.
-
-| Block | tt (uA) | slow_cold (uA) | fast_hot (uA) | Budget at tt (uA) |
-|---|---|---|---|---|
-| ota1 | 8.64 | 6.08 | 12.94 | 4.9 |
-| ota2 | 2.25 | 1.58 | 3.50 | 2.5 |
-| bias | 0.69 | 0.49 | 0.96 | 0.6 |
-| clockgen | 0.66 | 0.60 | 0.95 | 1.5 |
-| comparator (comparator bench) | 0.048 | 0.037 | 0.22 | 0.1 |
+RESULT_SUMMARY
 
 ## Run time
 
-The conversion bench simulates the whole ADC with the decimator as its 2,454 kit transistors. At tt, with
-a 16-cycle hold-off, it took 70,784 timepoints (256 a cycle over 276 cycles) and 354,469 Newton
-iterations at 47.9 ms a timepoint, 3,389 s or 56.5 minutes by `rusage all`, on 8 cores at a load of 2 to
-7. That misses the bench's target of 35 minutes by 21.5 minutes and the 30-minute aim by 26.5 minutes.
-The run gave no word (RSTINT fell one cycle early and DONE never rose), so conversion_typical and power
-are still open and the bench runs outside CI by `make conversion`. Correct comparator decisions need
-timing-source corners 1 ns apart across the 11 to 29 ns after each rising CLK edge in which the strobe
-can rise, which keeps 256 timepoints a cycle against the 167 that the budget assumed. Narrowing the
-window from 8 to 32 ns cut the timepoints by 7% but raised the iterations by 2%, so it saved no time.
-dc_transfer at slow_cold took 14.0 minutes (199,717 timepoints, 250 a cycle, 4.2 ms each), against 47.5
-minutes with the first cut's timing source. The hold-off is back at 64 cycles, because 16 cycles left
-ota2's common-mode feedback unsettled at fast_hot (design notes).
+CI_TIME
+
+The conversion bench simulates the whole ADC with the decimator as its 2,591 kit transistors (218
+cells, with the reset synchronizer and clock buffers) and runs outside CI by `make conversion`. The
+first whole run at tt gave no word. ngspice had crossed each clock edge of the decimator in steps of
+0.5 to 3 ns, longer than a flop's clock-to-Q delay, and the counter took values from the same edge
+(design notes, section 4). The bench now holds timing-source corners 0.15 ns apart across both clock
+edges at tt. With them RSTINT fell at the right edge, but DONE had not risen when the run ended two
+cycles after the word was due, so the counter still loses counts and the bench gives no word yet. That
+run took 110,366 timepoints (339 a cycle, 326 cycles) and 450,100 Newton iterations, 5,442 s (90.7
+minutes) by `rusage all` at a load of about 9 on 8 cores, which is about 49 ms a timepoint.
+
+The bench's target is 35 minutes on one idle core (30 as the aim), and the specification's aim for CI
+is 30 minutes. The arithmetic of the architecture's section 5 assumed 167 timepoints a cycle; the
+comparator's strobe needs corners 1 ns apart over 11 to 29 ns after each rising edge, which keeps 256
+timepoints a cycle, and the corners at the decimator's clock edges add about 85 more. A 100 ns maximum step cut the
+timepoints by 14% but moved a +0.3 V word by 29 LSB, and starting the strobe corners at the edge that
+takes START saved 7% of the timepoints with the same word. The hold-off stays at 64 cycles, because 16
+cycles left ota2's common-mode feedback unsettled at fast_hot. Both targets are therefore missed, and
+the rows conversion_typical and power stay pending until the bench fits CI.
 
 ## Layout
 
-sampler1 and ota1 are drawn by `make layout` (layout/integrator1.py, klayout.db). sampler1 is 213.9 um
-by 154.4 um (33,024 um2) and ota1 210.4 um by 109.2 um (22,987 um2), from the layout script's own report
-on the committed schematics. DRC, LVS and extraction pass in `signoff run signoff/integrator1.toml`, and
-every bench of signoff/adc.toml simulates the two cells from their extraction. The extracted settling
-misses at slow_cold (1.41 and 1.65 us) and gives no value at fast_hot (signoff/pending). doc/layout.png
-is made by `make layout-png`.
-
-## Sign-off run
-
-The figures below come from `signoff run signoff/adc.toml` in a clean clone (the CI script), on the
-schematics, on 23 December 2026. dc_transfer converts -0.6, 0 and +0.6 V with the modulator as
-transistors and the decimator RTL co-simulated, and offset converts 0 V for ten fixed-seed mismatch
-samples at tt.
-
-| Row | Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| conversion | dc_transfer.error_lsb at -0.6, 0, +0.6 V | at most 65 LSB | 0, 0, 0 | 1, 0, 60 | 0, 0, 0 |
-| inl | dc_transfer.inl_lsb | at most 4 LSB | 0 | 29.0 (missed) | 0.25 |
-| gain_error | dc_transfer.gain_error_pct | at most 2 %FS | 0.009 | 1.66 | 0.032 |
-| offset | dc_transfer.offset_mv | within 8 mV | 0 | 0.055 | 0 |
-| (recorded) | dc_transfer.sum_cm_v, integrator 1 and 2 | | 0.923, 0.887 | 0.917, 0.884 | 0.931, 0.891 |
-| offset_mismatch | offset.offset_mv, ten samples | within 8 mV | -5.18 to +11.86 (missed, sample 6) | | |
-
-The words at tt are 5697, 16576 and 27455, against 5698, 16576 and 27456 for the ideal loop, which
-differ from them only by the loop's residue. At slow_cold the +0.6 V word reads 27811, 19.6 mV high, which is the one
-open nonlinearity. The offset samples read 0.55, 1.38, -3.14, 0.55, -5.18, 11.86, 2.92, -0.11, -1.93
-and -2.15 mV.
-
-The run took 2,859 s of wall time on 8 cores, and its repeat on the final commit 2,715 s. Its longest bench, dc_transfer at slow_cold, took 47.5
-minutes on one core for 237,432 timepoints (279 a cycle, 12 ms a timepoint).
+sampler1 and ota1 are drawn by `make layout` (layout/integrator1.py, klayout.db), which reads their
+device sizes from the schematics. sampler1 is 213.9 um by 154.4 um (33,024 um2) and ota1 243.2 um by
+106.2 um (25,832 um2), as signoff reports them. `signoff run signoff/integrator1.toml` passes DRC, LVS,
+extraction, the layout fault, and the settling row on the drawn cells alone at every corner
+(0.900 and 0.666 us at tt, 1.260 and 1.112 us at slow_cold, 0.624 and 0.403 us at fast_hot for
+the 0.8 V step and the 1.575 V packet). doc/layout.png is made by `make layout-png`.
 
 ## Use
 
@@ -131,14 +86,15 @@ SIGNOFF OPEN means that all that failed is on the pending list, signoff/pending.
 On a fresh machine with the SKY130 PDK, ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout and
 signoff on the path:
 
-    make convert VIN=0.3   # one conversion at tt, decimator co-simulated, about 6 minutes
+    make convert VIN=0.3   # one conversion at tt, decimator co-simulated, about 7 minutes
     make test              # builds from source and runs the project's own tests
 
 `make convert` prints the input, the word, the 12-bit code and the input that the word reads (for 0.3 V:
 word 22015, code 2958, 0.29994 V, run at tt before the drawn cells were taken into the configuration).
-`make conversion` runs the whole ADC with the decimator as its kit transistors (about an hour),
-`make powerup` the power-up conversions at slow_cold and fast_hot, and `make crossings` the block benches
-at the corner crossings, all outside CI.
+`make conversion` runs the whole ADC with the decimator as its kit transistors (about 1.5 hours, no word yet),
+`make netlist-check` the decimator's transistor netlist alone for one conversion (about 50 minutes),
+`make powerup` the power-up conversions at slow_cold and fast_hot, `make crossings` the block benches
+at the corner crossings, and `make plots` the datasheet's curves, all outside CI.
 
 `make signoff` runs `signoff run` on each configuration in signoff/, and `make pending` prints the open
 items. .ci/run does all of these.
@@ -152,7 +108,7 @@ items. .ci/run does all of these.
 | rtl/ | decimator.sv |
 | flow/ | synthesis script, the writer of the decimator's kit-ordered SPICE netlist, and the OpenROAD flow script |
 | mk/ | make fragments for the logic and the flow |
-| model/ | the transfer equations and the bench measurements |
+| model/ | the transfer equations, the behavioural model of errors and noise, and the bench measurements |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | the project's own tests |
-| doc/ | design review and design notes |
+| doc/ | datasheet with its curves and the scripts that make them, design review and design notes |
