@@ -18,11 +18,10 @@ rtl-test: $(LOGIC_BUILD)/decimator_tb.vvp
 	grep -qx 'failures = 0' $(LOGIC_BUILD)/rtl_test.log
 	grep -qx 'unknown_outputs = 0' $(LOGIC_BUILD)/rtl_test.log
 
-# Same run for the sign-off bench, which judges the figures itself. The
-# testbench's own failing exit is left to the rows, but a run that prints no
-# figures fails.
+# Same run for the sign-off bench, which judges the figures itself. A run
+# that prints no figures fails.
 logic-figures: $(LOGIC_BUILD)/decimator_tb.vvp
-	vvp -n $< > $(LOGIC_BUILD)/logic_figures.log 2>&1 || true
+	vvp -n $< > $(LOGIC_BUILD)/logic_figures.log 2>&1
 	cat $(LOGIC_BUILD)/logic_figures.log
 	grep -Eq '^failures = [0-9]+$$' $(LOGIC_BUILD)/logic_figures.log
 	grep -Eq '^unknown_outputs = [0-9]+$$' $(LOGIC_BUILD)/logic_figures.log
