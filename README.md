@@ -36,18 +36,26 @@ The datasheet, doc/datasheet.md, gives the pins and their timing, every row of t
 its figure at each corner and the source of that figure, the supply currents, the noise, the areas and
 the main curves. This section keeps what the datasheet does not: the run time and the layout.
 
-The figures come from `signoff run` in a clean clone (the CI script, RESULT_RUN). The ota1 and settling
+The figures come from `signoff run` in a clean clone (the CI script on commit f340db8, 23 December 2026). The ota1 and settling
 figures, and every bench that holds the first integrator, use the extraction of the drawn sampler1 and
 ota1; ota2, the samplers' second stage, the comparator, the bias and the clock generator are
 schematics with estimated wire loads. The model's figures come from model/loop.py with the block
 figures of the model bench at each corner, and its clocked noise is an estimate from .noise. The
 limits are the specification's, and signoff/pending lists each row that is not met or not run.
 
-RESULT_SUMMARY
+In that run every row was met at every corner except these: conversion_typical and power, whose
+whole-ADC transistor bench is outside CI and gives no word yet; model_agreement, 0.0572 %FS at
+slow_cold against 0.05; and decision_errors, one wrong decision at fast_hot at 4.2 mV of x2'. All four
+are on the pending list. The model's SNDR is 79.0, 79.2 and 78.8 dB at tt, slow_cold and fast_hot. The
+acc2 fault of the decimator was reported as an error, not a failure, in that run, because the testbench
+stopped with $fatal; the testbench now reports a failing run by its figures.
 
 ## Run time
 
-CI_TIME
+That CI run took 2,833 s (47.2 minutes) of wall time on 8 cores, and 222.8 core-minutes of user
+time, which is within the 60-minute wall budget and over the 180 core-minute budget. The largest shares
+are the ten offset samples (about 7 minutes each), the model bench (three transistor conversions and
+its block runs at each corner, about 25 minutes at slow_cold) and dc_transfer.
 
 The conversion bench simulates the whole ADC with the decimator as its 2,591 kit transistors (218
 cells, with the reset synchronizer and clock buffers) and runs outside CI by `make conversion`. The

@@ -54,6 +54,32 @@ V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, low). Row
 not met yet or not measured, and signoff/pending gives their best figures.
 
 <!-- table: written by doc/spec_table.py -->
+
+Figures from `signoff run signoff/adc.toml`, CI script in a clean clone of commit f340db8, 23 December 2026, ota1 and sampler1 extracted. Each cell is the worst value printed at that corner, and the margin is the worst over the corners.
+
+| Row | Limit | tt | slow_cold | fast_hot | Margin | Source |
+|---|---|---|---|---|---|---|
+| conversion | at most 65 LSB | 1.00 | 3.00 | 1.00 | 62.0 | transistors, ota1 and sampler1 extracted |
+| conversion_typical | at most 0 LSB |  |  |  | not measured, pending | transistors, ota1 and sampler1 extracted |
+| inl | at most 4 LSB | 0.335 | 0.0837 | 0.0837 | 3.67 | transistors, ota1 and sampler1 extracted |
+| gain_error | at most 2 %FS | 0.0092 | 0.0322 | 0.0046 | 1.97 | transistors, ota1 and sampler1 extracted |
+| offset | -8 to 8 mV | -0.331 | -0.496 | -0.331 | 7.50 | transistors, ota1 and sampler1 extracted |
+| offset_mismatch | -8 to 8 mV | -5.24 |  |  | 2.76 | transistors, ota1 and sampler1 extracted, ten mismatch samples |
+| settling | at most 1.5 us | 0.902 | 1.26 | 0.627 | 0.243 | transistors, ota1 and sampler1 extracted |
+| ota1_phase_margin | at least 50 deg | 65.5 | 65.6 | 65.2 | 15.2 | transistors, ota1 and sampler1 extracted |
+| ota1_gain | at least 80 dB | 83.6 | 82.8 | 83.6 | 2.80 | transistors, ota1 and sampler1 extracted |
+| ota2_phase_margin | at least 50 deg | 58.3 | 56.1 | 61.2 | 6.10 | schematic |
+| bias_startup | at most 20 us | 1.32 | 2.14 | 0.888 | 17.9 | schematic |
+| sndr | at least 74 dB | 79.0 | 79.2 | 78.8 | 4.75 | model |
+| model_agreement | at most 0.05 %FS | 0.0245 | 0.0572 | 0.0245 | -0.0072 (missed), pending | model against transistors |
+| power | at most 30 uW |  |  |  | not measured, pending | transistors, ota1 and sampler1 extracted |
+| power_stretch (stretch) | at most 20 uW |  |  |  | not measured | transistors, ota1 and sampler1 extracted |
+| logic_bench | at most 0 | 0 |  |  | 0 | RTL and gates (Icarus) |
+| logic_reset | at most 0 | 0 |  |  | 0 | RTL and gates (Icarus) |
+| flow_drc | at most 0 | 0 |  |  | 0 | routed decimator (OpenROAD) |
+| flow_slack_slow | at least 0 ns | 0.365 |  |  | 0.365 | routed decimator (OpenROAD) |
+| flow_slack_fast | at least 0 ns | 0.149 |  |  | 0.149 | routed decimator (OpenROAD) |
+
 <!-- end of table -->
 
 ## 5. Supply current
