@@ -13,10 +13,9 @@ LOGIC_PORTS   := CLK RST_N START BIT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D
 .PHONY: rtl-test logic-figures gate-test decimator-netlist cosim cosim-check netlist-check powerup
 
 # Icarus testbench
-rtl-test: $(LOGIC_BUILD)/decimator_tb.vvp
-	vvp -n $< | tee $(LOGIC_BUILD)/rtl_test.log
-	grep -qx 'failures = 0' $(LOGIC_BUILD)/rtl_test.log
-	grep -qx 'unknown_outputs = 0' $(LOGIC_BUILD)/rtl_test.log
+rtl-test: logic-figures
+	grep -qx 'failures = 0' $(LOGIC_BUILD)/logic_figures.log
+	grep -qx 'unknown_outputs = 0' $(LOGIC_BUILD)/logic_figures.log
 
 # Same run for the sign-off bench, which judges the figures itself. A run
 # that prints no figures fails.
