@@ -74,7 +74,7 @@ build/convert/convert.toml: signoff/adc.toml Makefile
 	printf '%s\n' '# written by the Makefile: one co-simulated conversion on top of signoff/adc.toml' \
 	  'include = "signoff/adc.toml"' '' '[[bench]]' 'name    = "convert"' \
 	  'deck    = "build/convert/convert.sp"' \
-	  'post    = "python3 -m model.measure convert --input=$(VIN)"' > $@
+	  'post    = "python3 -m bench.measure convert --input=$(VIN)"' > $@
 
 convert: all build/convert/convert.sp build/convert/convert.toml
 	$(SIGNOFF) sim build/convert/convert.toml convert --corner tt --out build/convert/run -j 1
@@ -86,7 +86,7 @@ build/conversion/conversion.toml: signoff/adc.toml Makefile
 	printf '%s\n' '# written by the Makefile: the transistor conversion on top of signoff/adc.toml' \
 	  'include = "signoff/adc.toml"' '' '[[bench]]' 'name    = "conversion"' \
 	  'deck    = "bench/conversion.sp"' \
-	  'post    = "python3 -m model.measure conversion --input=0.3"' 'minutes = 150' > $@
+	  'post    = "python3 -m bench.measure conversion --input=0.3"' 'minutes = 150' > $@
 
 conversion: all build/conversion/conversion.toml
 	$(SIGNOFF) sim build/conversion/conversion.toml conversion --corner tt --out build/conversion/run -j 1

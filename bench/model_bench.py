@@ -16,7 +16,8 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import loop, measure, transfer  # noqa: E402
+from bench import measure  # noqa: E402
+from model import loop, transfer  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 INPUTS = (-0.6, 0.0, 0.6)

@@ -101,9 +101,9 @@ $(POWERUP_BUILD)/powerup.toml: mk/logic.mk bench/powerup.sp
 	printf '%s\n' '# written by mk/logic.mk: the power-up benches on top of signoff/adc.toml' \
 	  'include = "signoff/adc.toml"' '' \
 	  '[[bench]]' 'name    = "powerup_1us"' 'deck    = "bench/powerup.sp"' \
-	  'post    = "python3 -m model.measure powerup --input=0.3"' 'minutes = 60' '' \
+	  'post    = "python3 -m bench.measure powerup --input=0.3"' 'minutes = 60' '' \
 	  '[[bench]]' 'name    = "powerup_1ms"' 'deck    = "$(POWERUP_BUILD)/powerup_1ms.sp"' \
-	  'post    = "python3 -m model.measure powerup --input=0.3"' 'minutes = 120' > $@
+	  'post    = "python3 -m bench.measure powerup --input=0.3"' 'minutes = 120' > $@
 
 powerup: cosim $(POWERUP_BUILD)/powerup.toml
 	for corner in slow_cold fast_hot; do \

@@ -5,7 +5,8 @@
 import numpy
 import pytest
 
-from model import measure, transfer
+from bench import measure
+from model import transfer
 
 PERIOD = 1 / transfer.CLOCK_HZ
 VDD = 1.8
