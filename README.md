@@ -112,11 +112,11 @@ items. .ci/run does all of these.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block: bias, ota1, ota2, sampler1, sampler2, comparator, clockgen, and the parents integrator1, integrator2, modulator and adc |
-| bench/ | ngspice decks, one a bench |
+| bench/ | ngspice decks, one a bench, the measurements that read their waveforms, and the model bench |
 | rtl/ | decimator.sv |
 | flow/ | synthesis script, the writer of the decimator's kit-ordered SPICE netlist, and the OpenROAD flow script |
 | mk/ | make fragments for the logic and the flow |
-| model/ | the transfer equations, the behavioural model of errors and noise, and the bench measurements |
+| model/ | the transfer equations and the behavioural model of errors and noise |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | the project's own tests |
 | doc/ | datasheet with its curves and the scripts that make them, design review and design notes |
