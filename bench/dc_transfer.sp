@@ -5,6 +5,7 @@ lorsig dc_transfer: conversions at -0.6, 0 and +0.6 V, decimator co-simulated
 * ----------------------------------------------------------------------------
 
 .include bench/harness.spice
+.include bench/strobe_aid.spice
 .include bench/decimator_cosim.spice
 
 * The first START is taken at the first edge after the hold-off, and the

@@ -20,27 +20,13 @@ VREF  vref_s 0  {vref}
 RREF  vref_s vref 1k
 
 * bench clock, first rising edge at half a period
-VCLK  clk_s  0  pulse(0 {vdd} {tclk / 2} {tedge} {tedge} {tclk / 2 - tedge} {tclk})
+* Edges of 0.5 ns, as a kit clock buffer drives. With 5 ns edges the
+* decimator's clock buffers switched mid-ramp, where ngspice's step had grown
+* to 0.5 to 3 ns, and its flip-flops took each other's new state in one step.
+* The clock source's corners now start each edge with short steps.
+.param tclkedge = 0.5n
+VCLK  clk_s  0  pulse(0 {vdd} {tclk / 2} {tclkedge} {tclkedge} {tclk / 2 - tclkedge} {tclk})
 RCLK  clk_s  clk 1k
-
-* timepoints across the strobe
-* After the clock corner ngspice can step over the comparator's regeneration
-* in one step of about 6 ns, or cross the strobe's edge in one step of 0.6 ns
-* or more, and settle on the wrong side. This flat source puts a corner every
-* 1 ns from 11 to 29 ns after each rising CLK edge, which holds the step at
-* the strobe to 0.3 ns. The strobe rises 14 ns after the edge at fast_hot,
-* 18 ns at tt and 25 ns at slow_cold, and regenerates within 4 ns. The times
-* follow tclk, because a period rounded to 3,876 ns drifts off the strobe by
-* the third conversion. The corners start at the edge that takes START, since
-* no decision of the hold-off is counted.
-.param tfirst = {(holdoff + 0.5) * tclk}
-VSTEP tstep 0 pwl(0 0 {tfirst} 0
-+ {tfirst + 11n} 0 {tfirst + 12n} 0 {tfirst + 13n} 0 {tfirst + 14n} 0 {tfirst + 15n} 0
-+ {tfirst + 16n} 0 {tfirst + 17n} 0 {tfirst + 18n} 0 {tfirst + 19n} 0 {tfirst + 20n} 0
-+ {tfirst + 21n} 0 {tfirst + 22n} 0 {tfirst + 23n} 0 {tfirst + 24n} 0 {tfirst + 25n} 0
-+ {tfirst + 26n} 0 {tfirst + 27n} 0 {tfirst + 28n} 0 {tfirst + 29n} 0
-+ {tfirst + tclk} 0) r={tfirst}
-RSTEP tstep 0 1meg
 
 * reset, asserted after time 0 so that the logic sees an edge
 VRSTN rst_n_s 0 pwl(0 {vdd} 0.3u {vdd} {0.3u + tedge} 0 1.5u 0 {1.5u + tedge} {vdd})

@@ -5,6 +5,7 @@ lorsig offset: one conversion at 0 V, decimator co-simulated
 * ----------------------------------------------------------------------------
 
 .include bench/harness.spice
+.include bench/strobe_aid.spice
 .include bench/decimator_cosim.spice
 
 .param n1 = {holdoff}

@@ -432,6 +432,31 @@ that gain moves its SNDR from 79.0 to 78.9 dB and its words at -0.6, 0 and +0.6 
      - Open, and listed as pending. The run took 110,366 timepoints (339 a cycle) and 450,100
        iterations, 5,442 s by rusage all at a load of about 9 on 8 cores.
      - make conversion, tt
+   * - With 1 ns bench clock edges and no clock-edge corners, the whole ADC's decimator made 29
+       accumulator errors in 108 falling edges and lost counts in the hold-off
+     - After the clock source's corner at the start of an edge ngspice cuts the step to a tenth of the
+       edge, then doubles it. With a 1 ns edge the steps had grown to 0.4 to 0.8 ns when the buffered
+       clocks reached the flip-flops.
+     - The harness drives CLK with 0.5 ns edges, as a kit clock buffer does. The same 109-cycle
+       section then counted right at every edge, with steps of 0.05 to 0.1 ns over the first 1.3 ns
+       of each edge, and took 226 timepoints a cycle against 339 with the 5 ns edge and its corners.
+     - 109-cycle sections of the conversion bench, tt, 23 December
+   * - With 0.5 ns edges the whole conversion lost counts at four of 262 integrating edges (191 read
+       as 172 at edge 260), so DONE never rose, while both accumulators were right at all 326 falling
+       edges
+     - At those edges ngspice landed 3 to 5 ps short of the clock source's corner and did not cut the
+       following step, which was 0.3 to 0.8 ns long and crossed the counter's carry. A clock source
+       alone shows the same: 41 of 329 rising edges of a pulse source, and 7 of a repeated
+       piecewise-linear one, began with a step of 0.33 ns in place of 0.05 ns, and no falling edge did.
+     - The conversion bench adds corners 0.2 ns apart over the first 1.6 ns of every clock edge, none
+       on a clock corner.
+     - whole conversion, tt, 4,884 s, 97,975 timepoints, load 5 to 6, 23 December
+   * - The decimator netlist alone with edges of 0.2, 0.5 or 1 ns and no timing aid let RSTINT fall
+       after edge 45 in place of 69
+     - Without the clock generator and the loop, no node of the deck held the step short after an
+       edge, and the hold-off counter skipped.
+     - None yet. The netlist check keeps its own timing aid and stays on the pending list.
+     - make netlist-check deck with the edge changed, tt, 2,572 to 2,591 s
 
 The netlist check (``make netlist-check``) simulates the decimator's transistor netlist from synthesis
 alone at tt for one whole conversion, with no layout. RST_N is released 1 us after a rising edge,
@@ -520,6 +545,25 @@ The check therefore fails on the word, and its mismatches figure reads 1.
        converge only to about 1.8 mV.
      - decision_errors ignores decisions within 2 mV of zero. Stepping faults showed 12 to 200 mV.
      - 60-cycle section at +0.6 V, slow_cold
+   * - Without the strobe corners, with a charge tolerance of 1e-15 or 1e-16 C in their place, 36 and
+       26 decisions of one conversion went wrong at tt
+     - The smaller tolerance shortened the steps where cell nodes switch, but not across the strobe,
+       and the runs took 87,834 and 110,962 timepoints, no fewer than the 87,951 with the corners.
+     - The strobe corners stay.
+     - one co-simulated conversion at +0.6 V, tt, 23 December
+   * - A 200 ns maximum step in place of 50 ns moved the +0.6 V word by 52 (8 LSB) with no wrong
+       decision
+     - Likely cause: over the long flat parts of each phase the truncation-error check does not hold
+       the step, because the default charge tolerance of 1e-14 C is larger than reltol times the charge on the
+       hold capacitors, so the 50 ns maximum step sets the accuracy of the settled charge.
+     - The maximum step stays at 50 ns. The run took 72,914 timepoints, 17% fewer.
+     - one co-simulated conversion at +0.6 V, tt, 23 December
+   * - With 0.5 ns clock edges dc_transfer at fast_hot again decided once against x2', at +2.7 mV
+       (2335.3 us, in the +0.6 V conversion), with conversion errors of 0 and 1 LSB
+     - Not found. The wrong decisions seen so far lie within 5 mV of zero, where the loop's reltol of
+       1e-3 leaves the regeneration nodes about 2 mV uncertain, and they move between runs.
+     - Open, and listed as pending.
+     - dc_transfer, fast_hot, 1,344 s, 23 December
    * - At fast_hot one decision at 166 mV went wrong in the second integrating cycle, and integrator 2
        then held x2' near 0.8 V for six cycles
      - From the benches' DC operating point, ota2's common-mode feedback node starts at 1.20 V and

@@ -32,7 +32,8 @@ The ports of the top cell adc (spice/adc.spice) are listed below.
 ## 3. Timing
 
 Phase 1 of the loop follows CLK high and phase 2 CLK low. The comparator is strobed just after each
-rising CLK edge, and the decimator registers its decision on the falling edge.
+rising CLK edge, and the decimator registers its decision on the falling edge. The loop benches drive
+CLK through 1 kOhm with edges of 0.5 ns.
 
 | Event | Timing |
 |---|---|
