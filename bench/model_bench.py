@@ -26,11 +26,12 @@ INPUTS = (-0.6, 0.0, 0.6)
 # Each deck runs as signoff would run it alone, from the header and netlist
 # of this corner, in a folder of its own.
 DECKS = {
-    "ota1_loop":   "bench/ota1_loop.sp",
-    "ota2_loop":   "bench/ota2_loop.sp",
-    "settling":    "bench/settling.sp",
-    "ota1_noise":  "bench/ota1_noise.sp",
-    "dc_transfer": "bench/dc_transfer.sp",
+    "ota1_loop":     "bench/ota1_loop.sp",
+    "ota2_loop":     "bench/ota2_loop.sp",
+    "settling":      "bench/settling.sp",
+    "ota1_noise":    "bench/ota1_noise.sp",
+    "switch_charge": "bench/switch_charge.sp",
+    "dc_transfer":   "bench/dc_transfer.sp",
 }
 
 FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+|nan|inf)\s*$")
@@ -104,6 +105,7 @@ def corner_figures(header, netlist, base):
     ota2 = figures(run_deck("ota2_loop", header, netlist, base))
     settling = figures(run_deck("settling", header, netlist, base))
     noise = figures(run_deck("ota1_noise", header, netlist, base))
+    charge = figures(run_deck("switch_charge", header, netlist, base))
 
     # integrator 2 settles with one pole at its loop's lower crossover
     gbw2 = one(ota2, "gbw_mhz") * 1e6
@@ -118,6 +120,7 @@ def corner_figures(header, netlist, base):
         thermal1_v_rthz=one(noise, "thermal_estimate_nv") * 1e-9,
         flicker1_corner_hz=one(noise, "flicker_corner_estimate_khz") * 1e3,
         kt_c=True,
+        switch_step1_v=one(charge, "switch_step_uv") * 1e-6,
     )
 
 
@@ -140,8 +143,9 @@ def main():
     transistors = transistor_words(header, netlist, base)
     (base / "corner.json").write_text(json.dumps(dataclasses.asdict(corner), indent=1) + "\n")
 
-    # The nominal corners draw no mismatch, so the model's offset terms stay
-    # at zero here and the transistors' own offset counts against it.
+    # The nominal corners draw no mismatch, so offset1_v stays at zero, and
+    # the switch charge of switch_charge carries the offset of the nominal
+    # circuit.
     model = loop.dc_words(INPUTS, corner, seed)
     record, x1_sine, x2_sine = loop.sine_record(corner, seed)
     x1_sweep, x2_sweep = loop.sweep_maxima(corner)
@@ -152,6 +156,7 @@ def main():
     print(f"* gain {corner.gain1_db:.1f} and {corner.gain2_db:.1f} dB, settling {corner.settle1_us:.3f}"
           f" and {corner.settle2_us:.3f} us, {corner.thermal1_v_rthz * 1e9:.1f} nV/rtHz,"
           f" flicker corner {corner.flicker1_corner_hz / 1e3:.2f} kHz")
+    print(f"* switch step {corner.switch_step1_v * 1e6:+.1f} uV a cycle on x1'")
     print(f"sndr_db = {loop.sndr_db(record):.3f}")
     print(f"dc_error_pct = {worst_difference(transfer.word_to_volts(numpy.array(model)), transfer.word_to_volts(numpy.array(transistors))):.5f}")
     print(f"x1_max_sweep_v = {x1_sweep:.4f}")

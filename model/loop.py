@@ -46,6 +46,7 @@ class Corner:
     flicker1_corner_hz: float = 0.0
     thermal2_v_rthz: float = 0.0
     kt_c: bool = False
+    switch_step1_v: float = 0.0
 
 
 def integrator(ratio, gain_db, settle_us):
@@ -94,6 +95,8 @@ def convert(inputs, corner=Corner(), seed=1):
     if inputs.ndim != 2 or inputs.shape[1] != transfer.CYCLES:
         raise ValueError(f"inputs must hold {transfer.CYCLES} values a conversion")
     conversions = inputs.shape[0]
+    if not math.isfinite(corner.switch_step1_v):
+        raise ValueError("switch_step1_v is not finite")
     random = numpy.random.default_rng(seed)
 
     pole1, gain1 = integrator(CS1 / CH1, corner.gain1_db, corner.settle1_us)
@@ -112,7 +115,8 @@ def convert(inputs, corner=Corner(), seed=1):
         u = inputs[:, k] - corner.offset1_v + flicker
         if white > 0:
             u = u + white * random.standard_normal(conversions)
-        x1_next = pole1 * x1 + gain1 * (CS1 / CH1) * (u - v * vref)
+        # the switches put the same charge on Ch1 in every cycle
+        x1_next = pole1 * x1 + gain1 * (CS1 / CH1) * (u - v * vref) + corner.switch_step1_v
         x2 = pole2 * x2 + gain2 * ((CS2 / CH2) * x1 - (CD2 / CH2) * v * vref)
         x1 = x1_next
         words += ((1 + v) // 2).astype(numpy.int64) * transfer.weight(k)

@@ -110,3 +110,43 @@ def test_convert_refuses_a_garbled_input():
         loop.convert(numpy.zeros((3, 10)))
     with pytest.raises(ValueError):
         loop.convert(numpy.zeros((2, 2, 2)))
+
+
+# ---------------------------------------------------------------------------
+# Switch charge
+# ---------------------------------------------------------------------------
+
+SWEEP = numpy.linspace(-0.55, 0.55, 45)
+
+
+def mean_shift(corner):
+    ideal, _, _ = loop.convert(SWEEP)
+    moved, _, _ = loop.convert(SWEEP, corner)
+    return float(numpy.mean(transfer.word_to_volts(moved) - transfer.word_to_volts(ideal)))
+
+
+def test_switch_step_reads_as_an_input_offset():
+    # x1' gains the step in every cycle, as an input of step / (Cs1/Ch1) would give
+    shift = mean_shift(loop.Corner(switch_step1_v=-100e-6))
+    assert shift == pytest.approx(-100e-6 / (loop.CS1 / loop.CH1), abs=40e-6)
+
+
+def test_switch_step_of_zero_changes_nothing():
+    volts = [-0.6, 0.0, 0.6]
+    assert loop.dc_words(volts, loop.Corner(switch_step1_v=0.0)) == loop.dc_words(volts)
+
+
+def test_switch_step_refuses_a_value_that_is_not_finite():
+    with pytest.raises(ValueError):
+        loop.convert([0.1], loop.Corner(switch_step1_v=math.nan))
+    with pytest.raises(ValueError):
+        loop.convert([0.1], loop.Corner(switch_step1_v=math.inf))
+
+
+def test_model_bench_needs_the_switch_step():
+    from bench import model_bench
+    assert model_bench.one({"switch_step_uv": [-64.5]}, "switch_step_uv") == -64.5
+    with pytest.raises(model_bench.BenchError):
+        model_bench.one({"reset_residue_uv": [12.5]}, "switch_step_uv")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.one({"switch_step_uv": [math.nan]}, "switch_step_uv")
