@@ -143,9 +143,9 @@ def main():
     transistors = transistor_words(header, netlist, base)
     (base / "corner.json").write_text(json.dumps(dataclasses.asdict(corner), indent=1) + "\n")
 
-    # The nominal corners draw no mismatch, so offset1_v stays at zero, and
-    # the switch charge of switch_charge carries the offset of the nominal
-    # circuit.
+    # The nominal corners draw no mismatch, so offset1_v stays at zero. The
+    # step of switch_charge carries the offset that dc_transfer shows at these
+    # corners, the switches' charge and the simulator's own.
     model = loop.dc_words(INPUTS, corner, seed)
     record, x1_sine, x2_sine = loop.sine_record(corner, seed)
     x1_sweep, x2_sweep = loop.sweep_maxima(corner)
