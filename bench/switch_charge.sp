@@ -4,7 +4,7 @@ lorsig switch_charge: first integrator switch charge at u = 0
 * ----------------------------------------------------------------------------
 
 .param per    = 3.876u
-.param edge   = 5n
+.param edge   = 0.5n
 .param lag    = 20n
 
 * Cycle k starts at the rising CLK edge at (k + 0.5) per. The integrators
@@ -23,8 +23,8 @@ lorsig switch_charge: first integrator switch charge at u = 0
 .csparam late  = {late}
 .csparam tstop = {(hold+late+1)*per + 100n}
 
-* The deck keeps the tolerances and step of dc_transfer (the ngspice defaults,
-* trapezoidal, 50 ns at most), because at those tolerances the simulator adds
+* The deck keeps the clock edges, tolerances and step of dc_transfer (0.5 ns,
+* the ngspice defaults, trapezoidal, 50 ns at most), because at those tolerances the simulator adds
 * a charge of its own to Ch1 in every cycle, which the conversions carry too.
 * With reltol 1e-5 and Gear the step read -20 uV at slow_cold and -23 uV at
 * tt, against -64 and -76 uV here (switch_charge, 23 December 2026).
