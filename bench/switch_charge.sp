@@ -24,10 +24,12 @@ lorsig switch_charge: first integrator switch charge at u = 0
 .csparam tstop = {(hold+late+1)*per + 100n}
 
 * The deck keeps the clock edges, tolerances and step of dc_transfer (0.5 ns,
-* the ngspice defaults, trapezoidal, 50 ns at most), because at those tolerances the simulator adds
-* a charge of its own to Ch1 in every cycle, which the conversions carry too.
-* With reltol 1e-5 and Gear the step read -20 uV at slow_cold and -23 uV at
-* tt, against -64 and -76 uV here (switch_charge, 23 December 2026).
+* the ngspice defaults, trapezoidal, 50 ns at most), because at those
+* tolerances the simulator adds a charge of its own to Ch1 in every cycle,
+* which the conversions carry too. With 5 ns edges the step read -20 uV at
+* slow_cold and -23 uV at tt with reltol 1e-5 and Gear, against -66 and
+* -76 uV at the default tolerances. With 0.5 ns edges it reads -18.3, -23.8
+* and -44.1 uV at tt, slow_cold and fast_hot (model bench, 24 December 2026).
 
 * ----------------------------------------------------------------------------
 * Supplies and reference

@@ -564,6 +564,27 @@ The check therefore fails on the word, and its mismatches figure reads 1.
        1e-3 leaves the regeneration nodes about 2 mV uncertain, and they move between runs.
      - Open, and listed as pending.
      - dc_transfer, fast_hot, 1,344 s, 23 December
+   * - model_agreement at slow_cold read 0.0572 %FS against 0.05. The transistors read all three inputs
+       low (-0.6, 0 and +0.6 V by 14, 9 and 5 words), and tt by 5, 6 and 3
+     - A swing-dependent gain was tried first and ruled out: gain_swing_db sits 0.8 dB below gain_db,
+       and a lower gain moves -0.6 V up, not down. VREF at the end of each P2 was within 1 uV, ota2's
+       80 dB and 0.94 us reproduce the words, and x1' and x2' stay inside their swing. The x1'
+       waveform showed a constant step of -55 to -100 uV a cycle that the model lacked.
+     - The model adds a step on x1' in every cycle, read at each corner from a new block deck
+       (switch_charge.sp: integrator 1 driven by the ideal loop's decisions at 0 V after the reset).
+       Run with reltol 1e-5 and Gear integration the deck reads -20 to -33 uV, and at the loop
+       benches' default tolerances -66 to -82 uV, so most of the step is the simulator's own charge
+       error, which the conversions carry as well. The deck therefore runs at the loop benches'
+       tolerances and edges. With the 5 ns clock the model then agreed within 0.0368, 0.0082 and
+       0.0041 %FS at slow_cold, tt and fast_hot.
+     - model bench, every corner, 23 December
+   * - At slow_cold x1' starts each conversion 3.9 to 10.9 mV below zero (tt -1.0 to +1.4 mV), about 6
+       words of the remaining difference
+     - Likely a residue of the reset, which the model does not carry. The phases keep running through
+       reset, so each reset P2 puts Cs1's charge on the summing nodes, and the small reset switches
+       may drain it only in part. Not confirmed.
+     - Open. Holding P2 off during reset or widening those switches are the candidates.
+     - dc_transfer copy that writes x1', slow_cold, 23 December
    * - At fast_hot one decision at 166 mV went wrong in the second integrating cycle, and integrator 2
        then held x2' near 0.8 V for six cycles
      - From the benches' DC operating point, ota2's common-mode feedback node starts at 1.20 V and
