@@ -576,7 +576,10 @@ The check therefore fails on the word, and its mismatches figure reads 1.
        benches' default tolerances -66 to -82 uV, so most of the step is the simulator's own charge
        error, which the conversions carry as well. The deck therefore runs at the loop benches'
        tolerances and edges. With the 5 ns clock the model then agreed within 0.0368, 0.0082 and
-       0.0041 %FS at slow_cold, tt and fast_hot.
+       0.0041 %FS at slow_cold, tt and fast_hot. With the 0.5 ns clock the step reads -18.3, -23.8
+       and -44.1 uV at tt, slow_cold and fast_hot, the transistors read 0 V 3 words high at
+       slow_cold in place of 9 low, and the model agrees within 0.0245, 0.0409 and 0.0204 %FS. The
+       step now moves the model slightly away from the transistors, by about 2 words.
      - model bench, every corner, 23 December
    * - At slow_cold x1' starts each conversion 3.9 to 10.9 mV below zero (tt -1.0 to +1.4 mV), about 6
        words of the remaining difference
