@@ -449,7 +449,9 @@ that gain moves its SNDR from 79.0 to 78.9 dB and its words at -0.6, 0 and +0.6 
        alone shows the same: 41 of 329 rising edges of a pulse source, and 7 of a repeated
        piecewise-linear one, began with a step of 0.33 ns in place of 0.05 ns, and no falling edge did.
      - The conversion bench adds corners 0.2 ns apart over the first 1.6 ns of every clock edge, none
-       on a clock corner.
+       on a clock corner. The whole conversion then counted right at every rising and falling edge
+       and read D 22017 from BIT 22017 (make conversion, tt, 5,152 s, 108,808 timepoints, 24
+       December).
      - whole conversion, tt, 4,884 s, 97,975 timepoints, load 5 to 6, 23 December
    * - The decimator netlist alone with edges of 0.2, 0.5 or 1 ns and no timing aid let RSTINT fall
        after edge 45 in place of 69

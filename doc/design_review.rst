@@ -143,7 +143,9 @@ with the test or run that now covers each, or the pending row where the part is 
      - high
      - The timing aid of the bench harness was tied to the clock and narrowed, the hold-off shortened
        to 16 cycles and then restored to 64, and the accumulators' asynchronous reset removed (R4 to
-       R8). The transistor decimator then needed corners across its clock edges to count right.
+       R8). The transistor decimator then needed corners across its clock edges to count right. The
+       benches' clock now has 0.5 ns edges, and the transistor conversion has corners 0.2 ns apart
+       over the first 1.6 ns of each edge and a strobe window for tt alone (design notes, section 4).
      - ``make conversion``, outside CI, and the pending rows conversion_typical, power and run_time.
        The README records timepoints a cycle, time a timepoint, the bench's run time and CI's wall
        and core time.

@@ -36,45 +36,49 @@ The datasheet, doc/datasheet.md, gives the pins and their timing, every row of t
 its figure at each corner and the source of that figure, the supply currents, the noise, the areas and
 the main curves. This section keeps what the datasheet does not: the run time and the layout.
 
-The figures come from `signoff run` in a clean clone (the CI script on commit f340db8, 23 December 2026). The ota1 and settling
-figures, and every bench that holds the first integrator, use the extraction of the drawn sampler1 and
-ota1; ota2, the samplers' second stage, the comparator, the bias and the clock generator are
-schematics with estimated wire loads. The model's figures come from model/loop.py with the block
-figures of the model bench at each corner, and its clocked noise is an estimate from .noise. The
-limits are the specification's, and signoff/pending lists each row that is not met or not run.
+The figures come from `signoff run` in a clean clone (the CI script on commit 7b98002, 24 December
+2026). The ota1 and settling figures, and every bench that holds the first integrator, use the
+extraction of the drawn sampler1 and ota1; ota2, the samplers' second stage, the comparator, the bias
+and the clock generator are schematics with estimated wire loads. The model's figures come from
+model/loop.py with the block figures of the model bench at each corner, and its clocked noise is an
+estimate from .noise. The limits are the specification's, and signoff/pending lists each row that is
+not met or not run.
 
-In that run every row was met at every corner except these: conversion_typical and power, whose
-whole-ADC transistor bench is outside CI and gives no word yet; model_agreement, 0.0572 %FS at
-slow_cold against 0.05; and decision_errors, one wrong decision at fast_hot at 4.2 mV of x2'. All four
-are on the pending list. The model's SNDR is 79.0, 79.2 and 78.8 dB at tt, slow_cold and fast_hot. The
-acc2 fault of the decimator was reported as an error, not a failure, in that run, because the testbench
-stopped with $fatal; the testbench now reports a failing run by its figures.
+In that run every row was met at every corner except these three, which are on the pending list:
+conversion_typical and power, whose whole-ADC transistor bench runs outside CI, and decision_errors,
+one wrong decision at fast_hot at 2.7 mV of x2'. The model's SNDR is 79.0, 79.3 and 78.6 dB at tt,
+slow_cold and fast_hot, and it agrees with the transistors within 0.041 %FS. All four planted faults
+(three in signoff/adc.toml, one in signoff/integrator1.toml) were caught. Outside CI, the whole-ADC conversion with the decimator as
+transistors (`make conversion`, tt, +0.3 V) read D = 22017, equal to the word of its own bitstream
+(error 0 LSB, no wrong decision), and measured 26.87 uW.
 
 ## Run time
 
-That CI run took 2,833 s (47.2 minutes) of wall time on 8 cores, and 222.8 core-minutes of user
-time, which is within the 60-minute wall budget and over the 180 core-minute budget. The largest shares
-are the ten offset samples (about 7 minutes each), the model bench (three transistor conversions and
-its block runs at each corner, about 25 minutes at slow_cold) and dc_transfer.
+That CI run took 2,729 s (45.5 minutes) of wall time on 8 cores and 212.3 core-minutes of user time
+(1.6 more of system time), which is within the 60-minute wall budget and over the 180 core-minute
+budget. The largest shares are the ten offset samples (about 7 minutes each), the model bench (its
+block runs and three co-simulated conversions at each corner, about 25 minutes a corner) and
+dc_transfer (about 22 minutes a corner).
 
 The conversion bench simulates the whole ADC with the decimator as its 2,591 kit transistors (218
-cells, with the reset synchronizer and clock buffers) and runs outside CI by `make conversion`. The
-first whole run at tt gave no word. ngspice had crossed each clock edge of the decimator in steps of
-0.5 to 3 ns, longer than a flop's clock-to-Q delay, and the counter took values from the same edge
-(design notes, section 4). The bench now holds timing-source corners 0.15 ns apart across both clock
-edges at tt. With them RSTINT fell at the right edge, but DONE had not risen when the run ended two
-cycles after the word was due, so the counter still loses counts and the bench gives no word yet. That
-run took 110,366 timepoints (339 a cycle, 326 cycles) and 450,100 Newton iterations, 5,442 s (90.7
-minutes) by `rusage all` at a load of about 9 on 8 cores, which is about 49 ms a timepoint.
+cells, with the reset synchronizer and clock buffers) and runs outside CI by `make conversion`. Its
+run of 24 December at tt took 5,152 s (86 minutes) by `rusage all`, 108,808 timepoints (334 a cycle
+over 326 cycles) and 442,134 Newton iterations, about 47 ms a timepoint, at a load of 5 to 9 on 8
+cores while CI ran beside it. The target is 35 minutes on one idle core (30 as the aim), which is
+missed by about 2.5 times, and the specification's aim of 30 minutes for CI is missed by 15 minutes.
 
-The bench's target is 35 minutes on one idle core (30 as the aim), and the specification's aim for CI
-is 30 minutes. The arithmetic of the architecture's section 5 assumed 167 timepoints a cycle; the
-comparator's strobe needs corners 1 ns apart over 11 to 29 ns after each rising edge, which keeps 256
-timepoints a cycle, and the corners at the decimator's clock edges add about 85 more. A 100 ns maximum step cut the
-timepoints by 14% but moved a +0.3 V word by 29 LSB, and starting the strobe corners at the edge that
-takes START saved 7% of the timepoints with the same word. The hold-off stays at 64 cycles, because 16
-cycles left ota2's common-mode feedback unsettled at fast_hot. Both targets are therefore missed, and
-the rows conversion_typical and power stay pending until the bench fits CI.
+Three things set the bench's timepoints (design notes, sections 4 and 5). The benches' clock has 0.5
+ns edges, because with the former 5 ns edges the decimator's clock buffers switched mid-ramp, where
+ngspice's step had grown past a flip-flop's delay, and the counter lost counts. Even with sharp edges
+ngspice sometimes skipped the step cut after a clock corner, so the bench adds corners 0.2 ns apart
+over the first 1.6 ns of every clock edge. The comparator's strobe needs corners 1 ns apart, which
+this tt-only bench keeps to 16 to 23 ns after each rising edge (the other loop benches span 11 to
+29 ns for every corner). The 50 ns maximum step stays, because 200 ns moved a word by 8 LSB, and the
+hold-off stays at 64 cycles, because 16 cycles left ota2's common-mode feedback unsettled at fast_hot.
+A timepoint takes about 47 ms with the decimator's transistors, against 5 to 9 ms in the
+co-simulated benches.
+Both targets are therefore missed, and conversion_typical and power stay pending until the bench
+fits CI.
 
 ## Layout
 
@@ -99,7 +103,7 @@ signoff on the path:
 
 `make convert` prints the input, the word, the 12-bit code and the input that the word reads (for 0.3 V:
 word 22015, code 2958, 0.29994 V, run at tt before the drawn cells were taken into the configuration).
-`make conversion` runs the whole ADC with the decimator as its kit transistors (about 1.5 hours, no word yet),
+`make conversion` runs the whole ADC with the decimator as its kit transistors (about 1.5 hours),
 `make netlist-check` the decimator's transistor netlist alone for one conversion (about 50 minutes),
 `make powerup` the power-up conversions at slow_cold and fast_hot, `make crossings` the block benches
 at the corner crossings, and `make plots` the datasheet's curves, all outside CI.

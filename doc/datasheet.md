@@ -56,23 +56,23 @@ not met yet or not measured, and signoff/pending gives their best figures.
 
 <!-- table: written by doc/spec_table.py -->
 
-Figures from `signoff run signoff/adc.toml`, CI script in a clean clone of commit f340db8, 23 December 2026, ota1 and sampler1 extracted. Each cell is the worst value printed at that corner, and the margin is the worst over the corners.
+Figures from `signoff run signoff/adc.toml`, CI script in a clean clone of commit 7b98002, 24 December 2026, ota1 and sampler1 extracted. Each cell is the worst value printed at that corner, and the margin is the worst over the corners.
 
 | Row | Limit | tt | slow_cold | fast_hot | Margin | Source |
 |---|---|---|---|---|---|---|
-| conversion | at most 65 LSB | 1.00 | 3.00 | 1.00 | 62.0 | transistors, ota1 and sampler1 extracted |
+| conversion | at most 65 LSB | 1.00 | 2.00 | 1.00 | 63.0 | transistors, ota1 and sampler1 extracted |
 | conversion_typical | at most 0 LSB |  |  |  | not measured, pending | transistors, ota1 and sampler1 extracted |
-| inl | at most 4 LSB | 0.335 | 0.0837 | 0.0837 | 3.67 | transistors, ota1 and sampler1 extracted |
-| gain_error | at most 2 %FS | 0.0092 | 0.0322 | 0.0046 | 1.97 | transistors, ota1 and sampler1 extracted |
-| offset | -8 to 8 mV | -0.331 | -0.496 | -0.331 | 7.50 | transistors, ota1 and sampler1 extracted |
-| offset_mismatch | -8 to 8 mV | -5.24 |  |  | 2.76 | transistors, ota1 and sampler1 extracted, ten mismatch samples |
+| inl | at most 4 LSB | 0.335 | 0.586 | 0.167 | 3.41 | transistors, ota1 and sampler1 extracted |
+| gain_error | at most 2 %FS | 0.0276 | 0.0689 | 0.0092 | 1.93 | transistors, ota1 and sampler1 extracted |
+| offset | -8 to 8 mV | -0.110 | 0.165 | -0.165 | 7.83 | transistors, ota1 and sampler1 extracted |
+| offset_mismatch | -8 to 8 mV | -4.96 |  |  | 3.04 | transistors, ota1 and sampler1 extracted, ten mismatch samples |
 | settling | at most 1.5 us | 0.902 | 1.26 | 0.627 | 0.243 | transistors, ota1 and sampler1 extracted |
 | ota1_phase_margin | at least 50 deg | 65.5 | 65.6 | 65.2 | 15.2 | transistors, ota1 and sampler1 extracted |
 | ota1_gain | at least 80 dB | 83.6 | 82.8 | 83.6 | 2.80 | transistors, ota1 and sampler1 extracted |
 | ota2_phase_margin | at least 50 deg | 58.3 | 56.1 | 61.2 | 6.10 | schematic |
 | bias_startup | at most 20 us | 1.32 | 2.14 | 0.888 | 17.9 | schematic |
-| sndr | at least 74 dB | 79.0 | 79.2 | 78.8 | 4.75 | model |
-| model_agreement | at most 0.05 %FS | 0.0245 | 0.0572 | 0.0245 | -0.0072 (missed), pending | model against transistors |
+| sndr | at least 74 dB | 79.0 | 79.3 | 78.6 | 4.64 | model |
+| model_agreement | at most 0.05 %FS | 0.0245 | 0.0408 | 0.0204 | 0.0092 | model against transistors |
 | power | at most 30 uW |  |  |  | not measured, pending | transistors, ota1 and sampler1 extracted |
 | power_stretch (stretch) | at most 20 uW |  |  |  | not measured | transistors, ota1 and sampler1 extracted |
 | logic_bench | at most 0 | 0 |  |  | 0 | RTL and gates (Icarus) |
@@ -101,8 +101,10 @@ from its netlist. Supply power counts VDD and the power that the VREF source del
 
 The sum at tt is 14.8 uA, about 27 uW at 1.8 V with the reference, inside the 30 uW limit and above the
 20 uW stretch goal. ota1 draws 2.2 times its budget, because its extracted settling at slow_cold is
-limited by the slewing of its class-A output stage. The total is not yet measured by the whole-ADC
-conversion, so the power row stays pending.
+limited by the slewing of its class-A output stage. The whole-ADC conversion with the decimator as
+transistors (`make conversion`, tt, +0.3 V, 24 December 2026) measured 26.87 uW over the conversion,
+and its word equalled the word of its own bitstream. That bench runs outside CI because of its run
+time, so the power and conversion_typical rows stay pending in the table above.
 
 ## 6. Noise
 
@@ -117,7 +119,11 @@ band is 0.25 to 500 Hz.
 | ota2 (schematic), tt, slow_cold, fast_hot | 154, 158, 153 | 35.3, 31.6, 38.6 | 52.8, 52.4, 54.1 |
 
 The model carries the kT/C noise of Cs1 (4kT/C a cycle), ota1's thermal noise over its settling
-bandwidth and its flicker noise over the band, and gives the SNDR of section 4.
+bandwidth and its flicker noise over the band, and gives the SNDR of section 4. It also adds to x1' in
+every cycle the charge step that the block deck switch_charge reads at the loop benches' tolerances
+(-18.3, -23.8 and -44.1 uV at tt, slow_cold and fast_hot). Most of that step is the simulator's own
+charge error, which the transistor conversions carry as well. With the earlier 5 ns clock edges the
+same deck read about a third of its step with reltol 1e-5 and Gear integration.
 
 ## 7. Area
 
@@ -131,7 +137,7 @@ routing between the blocks.
 
 ## 8. Curves
 
-Each curve is drawn by doc/plots.py (`make plots`, run at tt on 23 December 2026 on the tree of the sign-off run of section 4) from the run folder named under it. The transfer and the spectrum come from
+Each curve is drawn by doc/plots.py (`make plots`, run at tt on 23 December 2026 on commit f340db8, before the 0.5 ns bench clock and the model's switch step) from the run folder named under it. The transfer and the spectrum come from
 the model (model/loop.py) with the block figures of the model bench at tt, and the loop gain and the
 settling from transistor runs with ota1 and sampler1 extracted.
 
