@@ -29,9 +29,9 @@ XADC  vdd 0 vref inp inn clk start rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d
 * The clock source's own corners start most edges with steps of 0.05 ns, but
 * ngspice sometimes landed a few picoseconds short of a corner and took its
 * next step of 0.3 to 0.8 ns across the edge, and the counter then took a
-* half-updated value (four edges of 262). Corners 0.2 ns
-* apart over the first 1.6 ns of each edge keep the steps short there. None
-* of them falls on a corner of the clock source.
+* half-updated value (four edges of 262). Corners 0.2 ns apart over the
+* first 1.6 ns of each edge keep the steps short there. None of them falls on
+* a corner of the clock source.
 VEDGE tclkedge 0 pwl(0 0 {tclk / 4} 0
 + {tclk / 2 + 0.15n} 0 {tclk / 2 + 0.35n} 0 {tclk / 2 + 0.55n} 0 {tclk / 2 + 0.75n} 0
 + {tclk / 2 + 0.95n} 0 {tclk / 2 + 1.15n} 0 {tclk / 2 + 1.35n} 0 {tclk / 2 + 1.55n} 0

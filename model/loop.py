@@ -115,7 +115,7 @@ def convert(inputs, corner=Corner(), seed=1):
         u = inputs[:, k] - corner.offset1_v + flicker
         if white > 0:
             u = u + white * random.standard_normal(conversions)
-        # the switches put the same charge on Ch1 in every cycle
+        # charge step of switch_charge, mostly the simulator's own at the benches' tolerances
         x1_next = pole1 * x1 + gain1 * (CS1 / CH1) * (u - v * vref) + corner.switch_step1_v
         x2 = pole2 * x2 + gain2 * ((CS2 / CH2) * x1 - (CD2 / CH2) * v * vref)
         x1 = x1_next

@@ -49,7 +49,8 @@ conversion_typical and power, whose whole-ADC transistor bench runs outside CI, 
 one wrong decision at fast_hot at 2.7 mV of x2'. The model's SNDR is 79.0, 79.3 and 78.6 dB at tt,
 slow_cold and fast_hot, and it agrees with the transistors within 0.041 %FS. All four planted faults
 (three in signoff/adc.toml, one in signoff/integrator1.toml) were caught. Outside CI, the whole-ADC conversion with the decimator as
-transistors (`make conversion`, tt, +0.3 V) read D = 22017, equal to the word of its own bitstream
+transistors (`make conversion`, tt, +0.3 V, ota1 and sampler1 extracted, the other blocks schematic)
+read D = 22017, equal to the word of its own bitstream
 (error 0 LSB, no wrong decision), and measured 26.87 uW.
 
 ## Run time

@@ -102,7 +102,7 @@ from its netlist. Supply power counts VDD and the power that the VREF source del
 The sum at tt is 14.8 uA, about 27 uW at 1.8 V with the reference, inside the 30 uW limit and above the
 20 uW stretch goal. ota1 draws 2.2 times its budget, because its extracted settling at slow_cold is
 limited by the slewing of its class-A output stage. The whole-ADC conversion with the decimator as
-transistors (`make conversion`, tt, +0.3 V, 24 December 2026) measured 26.87 uW over the conversion,
+transistors (`make conversion`, tt, +0.3 V, 24 December 2026, ota1 and sampler1 extracted) measured 26.87 uW over the conversion,
 and its word equalled the word of its own bitstream. That bench runs outside CI because of its run
 time, so the power and conversion_typical rows stay pending in the table above.
 
