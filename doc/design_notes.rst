@@ -452,7 +452,8 @@ that gain moves its SNDR from 79.0 to 78.9 dB and its words at -0.6, 0 and +0.6 
        on a clock corner. The whole conversion then counted right at every rising and falling edge
        and read D 22017 from BIT 22017 (make conversion, tt, 5,152 s, 108,808 timepoints, 24
        December).
-     - whole conversion, tt, 4,884 s, 97,975 timepoints, load 5 to 6, 23 December
+     - whole conversion, tt, 4,884 s, 97,975 timepoints, load 5 to 6, 23 December. A second run
+       with the tt strobe window raised DONE early the same way (4,481 s, 85,775 timepoints).
    * - The decimator netlist alone with edges of 0.2, 0.5 or 1 ns and no timing aid let RSTINT fall
        after edge 45 in place of 69
      - Without the clock generator and the loop, no node of the deck held the step short after an
