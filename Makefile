@@ -80,16 +80,9 @@ convert: all build/convert/convert.sp build/convert/convert.toml
 	$(SIGNOFF) sim build/convert/convert.toml convert --corner tt --out build/convert/run -j 1
 	@grep -h '^input ' build/convert/run/spec/convert/tt/post.log
 
-# The whole ADC with the decimator as its kit transistors, outside CI
-build/conversion/conversion.toml: signoff/adc.toml Makefile
-	mkdir -p $(@D)
-	printf '%s\n' '# written by the Makefile: the transistor conversion on top of signoff/adc.toml' \
-	  'include = "signoff/adc.toml"' '' '[[bench]]' 'name    = "conversion"' \
-	  'deck    = "bench/conversion.sp"' \
-	  'post    = "python3 -m bench.measure conversion --input=0.3"' 'minutes = 150' > $@
-
-conversion: all build/conversion/conversion.toml
-	$(SIGNOFF) sim build/conversion/conversion.toml conversion --corner tt --out build/conversion/run -j 1
+# The whole ADC with the decimator as its kit transistors, at tt, as CI runs it
+conversion: all
+	$(SIGNOFF) sim signoff/adc.toml conversion --corner tt --out build/conversion/run -j 1
 
 # ---------------------------------------------------------------------------
 # Datasheet curves

@@ -5,8 +5,7 @@ lorsig conversion: whole ADC as transistors, one conversion at +0.3 V
 * ----------------------------------------------------------------------------
 
 .include bench/harness.spice
-* the locked rows of this bench are judged at tt alone
-.include bench/strobe_aid_tt.spice
+.include bench/strobe_aid.spice
 
 .param n1 = {holdoff}
 * START falls in the hold-off's last cycles, since RST_N's release passes two
@@ -25,29 +24,58 @@ VIN   vin 0 0.3
 XADC  vdd 0 vref inp inn clk start rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 +     done adc
 
-* timepoints across the decimator's clock edges
+* timepoint after each rising clock edge
 * The clock source's own corners start most edges with steps of 0.05 ns, but
-* ngspice sometimes landed a few picoseconds short of a corner and took its
-* next step of 0.3 to 0.8 ns across the edge, and the counter then took a
-* half-updated value (four edges of 262). Corners 0.2 ns apart over the
-* first 1.6 ns of each edge keep the steps short there. None of them falls on
-* a corner of the clock source.
-VEDGE tclkedge 0 pwl(0 0 {tclk / 4} 0
-+ {tclk / 2 + 0.15n} 0 {tclk / 2 + 0.35n} 0 {tclk / 2 + 0.55n} 0 {tclk / 2 + 0.75n} 0
-+ {tclk / 2 + 0.95n} 0 {tclk / 2 + 1.15n} 0 {tclk / 2 + 1.35n} 0 {tclk / 2 + 1.55n} 0
-+ {tclk + 0.15n} 0 {tclk + 0.35n} 0 {tclk + 0.55n} 0 {tclk + 0.75n} 0
-+ {tclk + 0.95n} 0 {tclk + 1.15n} 0 {tclk + 1.35n} 0 {tclk + 1.55n} 0
-+ {5 * tclk / 4} 0) r={tclk / 4}
+* at about one rising edge in eight ngspice took no step cut at the corner
+* and stepped 0.4 ns across the edge, and the counter then took a
+* half-updated value (four edges of 262 in one conversion). One corner 0.2 ns
+* into every rising edge bounds that step where the clock is still below the
+* buffers' threshold, and the steps after it are cut again. No falling edge
+* of the clock source skipped its cut. The earlier aid, corners 0.2 ns apart
+* over the first 1.6 ns of both edges, took 13% more timepoints than two
+* corners an edge, and two corners 6% more than this one (design notes,
+* section 4).
+VEDGE tclkedge 0 pwl(0 0 {tclk / 4} 0 {tclk / 2 + 0.2n} 0 {5 * tclk / 4} 0) r={tclk / 4}
 RCLKEDGE tclkedge 0 1meg
 
-* KLU solves the 2,500 decimator transistors about 1.4 times faster than Sparse
-.options klu
+* KLU solves the 2,500 decimator transistors about 1.4 times faster than
+* Sparse. Bypass skips a device whose voltages and currents stayed within
+* tolerance since its last evaluation, which most of the decimator's do
+* between clock edges: it took 34% off the load time of this bench and read
+* the power 2.3% high against the same run without it (design notes,
+* section 5). The co-simulated benches gain nothing from it and keep it off.
+.options klu bypass=1
 
 .control
 set num_threads=1
 save clk xadc.bit xadc.rstint done d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + vdd#branch vref#branch xadc.xmod.x2p xadc.xmod.x2n xadc.xmod.strobe
-tran 20n $&tstop 0 50n
+* The strobe aid's window, narrowed to the first strobe's delay
+* (bench/strobe_aid.spice): run to just past that strobe, measure it, place
+* nine corners from 3 ns before to 5 ns after it in the repeated window, and
+* go on.
+stop when time > $&tcalend
+* A maximum step of 200 ns in place of the loop benches' 50 ns saved 15% of
+* the timepoints; the word still equals its bitstream's, and the power read
+* 0.8% lower. This bench judges only the word against its own bits and the
+* power, while dc_transfer keeps 50 ns for the loop's accuracy.
+tran 20n $&tstop 0 200n
+meas tran strobe_delay trig v(clk) val=$&vhalf rise=1 targ v(xadc.xmod.strobe) val=$&vhalf rise=1
+let aid_old = @vstep[pwl]
+let aid = vector(62) * 0
+let j = 0
+repeat 21
+  let aid[j] = aid_old[j]
+  let j = j + 2
+end
+repeat 9
+  let aid[j] = aid_old[40] + strobe_delay + (j - 48) / 2 * 1n
+  let j = j + 2
+end
+let aid[j] = aid_old[80]
+alter @vstep[pwl] = aid
+delete all
+resume
 
 let word = (v(d0) gt 0.8) + 2 * (v(d1) gt 0.8) + 4 * (v(d2) gt 0.8) + 8 * (v(d3) gt 0.8)
 + + 16 * (v(d4) gt 0.8) + 32 * (v(d5) gt 0.8) + 64 * (v(d6) gt 0.8) + 128 * (v(d7) gt 0.8)

@@ -45,7 +45,28 @@ set xtrtol=7
 save clk bit rstint done d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + xmod.x1p xmod.x1n xmod.xint1.sump xmod.xint1.sumn xmod.xint2.sump xmod.xint2.sumn
 + xmod.x2p xmod.x2n xmod.strobe
+* The strobe aid's window, narrowed to the first strobe's delay
+* (bench/strobe_aid.spice): run to just past that strobe, measure it, place
+* nine corners from 3 ns before to 5 ns after it in the repeated window, and
+* go on.
+stop when time > $&tcalend
 tran 20n $&tstop 0 50n
+meas tran strobe_delay trig v(clk) val=$&vhalf rise=1 targ v(xmod.strobe) val=$&vhalf rise=1
+let aid_old = @vstep[pwl]
+let aid = vector(62) * 0
+let j = 0
+repeat 21
+  let aid[j] = aid_old[j]
+  let j = j + 2
+end
+repeat 9
+  let aid[j] = aid_old[40] + strobe_delay + (j - 48) / 2 * 1n
+  let j = j + 2
+end
+let aid[j] = aid_old[80]
+alter @vstep[pwl] = aid
+delete all
+resume
 
 let word = (v(d0) gt 0.8) + 2 * (v(d1) gt 0.8) + 4 * (v(d2) gt 0.8) + 8 * (v(d3) gt 0.8)
 + + 16 * (v(d4) gt 0.8) + 32 * (v(d5) gt 0.8) + 64 * (v(d6) gt 0.8) + 128 * (v(d7) gt 0.8)

@@ -1,18 +1,33 @@
 * ---------------------------------------------------------------------------
-* strobe_aid.spice    timepoints across the strobe at every corner
+* strobe_aid.spice    timepoints across the comparator's strobe
 * ---------------------------------------------------------------------------
 
 * After the clock corner ngspice can step over the comparator's regeneration
 * in one step of about 6 ns, or cross the strobe's edge in one step of 0.6 ns
-* or more, and settle on the wrong side. This flat source puts a corner every
-* 1 ns from 11 to 29 ns after each rising CLK edge, which holds the step at
-* the strobe to 0.3 ns. The strobe rises 13 to 14 ns after the edge at
-* fast_hot, 18 ns at tt and 25 ns at slow_cold, and regenerates within 4 ns.
-* The times follow tclk, because a period rounded to 3,876 ns drifts off the
-* strobe by the third conversion. The corners start at the edge that takes
-* START, since no decision of the hold-off is counted.
+* or more, and settle on the wrong side. This flat source holds the step
+* there to 0.3 ns with a corner every 1 ns.
+*
+* Its first corners lie 11 to 29 ns after the first rising CLK edge, which
+* covers the strobe at every corner (13 to 14 ns after the edge at fast_hot,
+* 17 to 18 ns at tt, 25 ns at slow_cold), and the same window repeats each
+* cycle from the edge that takes START, since no decision of the hold-off is
+* counted. Each deck that includes this file stops just after the first
+* strobe, measures its delay from the CLK edge, and replaces the repeated
+* window by nine corners from 3 ns before to 5 ns after that delay, which
+* saves about 40 timepoints a cycle; within a run the delay moved by at most
+* 1.3 ns (tt, co-simulated). The 21 points up to tfirst keep their places,
+* since the repeat starts at that index. The times follow tclk, because a
+* period rounded to 3,876 ns drifts off the strobe by the third conversion.
+.param tcal = {tclk / 2}
 .param tfirst = {(holdoff + 0.5) * tclk}
-VSTEP tstep 0 pwl(0 0 {tfirst} 0
+.csparam tcalend = {tclk / 2 + 40n}
+.csparam vhalf = {vdd / 2}
+VSTEP tstep 0 pwl(0 0
++ {tcal + 11n} 0 {tcal + 12n} 0 {tcal + 13n} 0 {tcal + 14n} 0 {tcal + 15n} 0
++ {tcal + 16n} 0 {tcal + 17n} 0 {tcal + 18n} 0 {tcal + 19n} 0 {tcal + 20n} 0
++ {tcal + 21n} 0 {tcal + 22n} 0 {tcal + 23n} 0 {tcal + 24n} 0 {tcal + 25n} 0
++ {tcal + 26n} 0 {tcal + 27n} 0 {tcal + 28n} 0 {tcal + 29n} 0
++ {tfirst} 0
 + {tfirst + 11n} 0 {tfirst + 12n} 0 {tfirst + 13n} 0 {tfirst + 14n} 0 {tfirst + 15n} 0
 + {tfirst + 16n} 0 {tfirst + 17n} 0 {tfirst + 18n} 0 {tfirst + 19n} 0 {tfirst + 20n} 0
 + {tfirst + 21n} 0 {tfirst + 22n} 0 {tfirst + 23n} 0 {tfirst + 24n} 0 {tfirst + 25n} 0

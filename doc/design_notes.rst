@@ -460,6 +460,28 @@ that gain moves its SNDR from 79.0 to 78.9 dB and its words at -0.6, 0 and +0.6 
        edge, and the hold-off counter skipped.
      - None yet. The netlist check keeps its own timing aid and stays on the pending list.
      - make netlist-check deck with the edge changed, tt, 2,572 to 2,591 s
+   * - Corners 0.2 ns apart over the first 1.6 ns of both clock edges cost about 100 timepoints a
+       cycle of the whole conversion's 334
+     - Each corner cuts the next step to a tenth of the smaller of the step before it and the gap to
+       the next corner, so eight close corners an edge cascade into steps of a few picoseconds.
+       Only the first corner matters: a clock source alone skipped its cut at 29 to 41 of 328 rising
+       edges and at none of 327 falling edges, and the skipped step ran from the corner to 0.41 ns.
+     - The conversion bench keeps one corner 0.2 ns into every rising edge, which bounds that step
+       while the clock is still below the buffers' threshold. Two corners an edge (0.1 and 0.3 ns,
+       both edges) read D 22017 from BIT 22017 with 96,336 timepoints against 108,808 at a 50 ns
+       step; one corner on rising edges alone read D 22018 from BIT 22018 with 76,310 against
+       80,715 for two at a 200 ns step. Every counter and accumulator step was right at all 326
+       edges in each run, by the saved registers.
+     - whole conversions at tt, 24 December, load 4 to 8
+   * - The decimator netlist alone with 0.5 ns edges, one corner 0.2 ns into every rising edge and
+       bypass read the word 22,141 against 22,187 (the third attempt at the netlist check)
+     - Not found. RSTINT fell after edge 69 and DONE rose once after edge 325, as expected, so the
+       sequencing counted right and the accumulators did not. Without the loop the falling edges,
+       where the accumulators load, have no node that holds the step short, unlike the whole ADC,
+       whose accumulators were right at every edge with the same aid.
+     - None yet, and netlist_check stays on the pending list with its three attempts.
+     - netlist-check deck with the edge and aid changed, tt, 1,822 s, 52,293 timepoints, 24
+       December
 
 The netlist check (``make netlist-check``) simulates the decimator's transistor netlist from synthesis
 alone at tt for one whole conversion, with no layout. RST_N is released 1 us after a rising edge,
@@ -565,8 +587,47 @@ The check therefore fails on the word, and its mismatches figure reads 1.
        (2335.3 us, in the +0.6 V conversion), with conversion errors of 0 and 1 LSB
      - Not found. The wrong decisions seen so far lie within 5 mV of zero, where the loop's reltol of
        1e-3 leaves the regeneration nodes about 2 mV uncertain, and they move between runs.
-     - Open, and listed as pending.
-     - dc_transfer, fast_hot, 1,344 s, 23 December
+     - With the strobe window narrowed to the first strobe's delay (next row) the same bench made
+       no wrong decision in 768 at fast_hot, nor at tt and slow_cold, and the row is met. The cause
+       of the earlier decisions was not found, and the row stays in every CI run.
+     - dc_transfer, fast_hot, 1,344 s, 23 December; dc_transfer at every corner, 24 December
+   * - The strobe corners 1 ns apart from 11 to 29 ns after every rising edge cost about 85
+       timepoints a cycle of the co-simulated benches' 270, although the strobe moves by at most
+       1.3 ns within a run
+     - The window was fixed to cover the strobe at every corner and sample, from 13 ns after the
+       edge at fast_hot to 25 ns at slow_cold.
+     - Each loop deck stops just after the first strobe, measures its delay from the CLK edge
+       (17.8, 24.8 and 13.6 ns at tt, slow_cold and fast_hot) and replaces the repeated window by
+       nine corners from 3 ns before to 5 ns after it, through alter on the source's vector. The
+       three dc_transfer runs took 219,181, 220,052 and 219,905 timepoints against 252,625, 254,349
+       and 247,397 (13% fewer), with no wrong decision in 768 at any corner. The words at tt were
+       unchanged; at slow_cold the 0 V word moved by 10 (inl 0.920 against 0.586 LSB) and at
+       fast_hot the +0.6 V word by 1, where the one wrong decision of the earlier run did not
+       recur. Offset samples 1 and 2 read the same figures as before (-1.324 and
+       +0.993 mV) with 11.5% fewer timepoints.
+     - dc_transfer at every corner and offset samples 1 and 2 at tt, 24 December, load 5 to 9
+   * - The whole conversion still took 4,191 s with the clock-edge corners reduced and a 200 ns
+       maximum step, at about 9 ms a Newton iteration
+     - Three quarters of the time is the load of the decimator's 2,591 transistors, which ngspice
+       evaluates at every iteration although they switch only in the first few nanoseconds after a
+       clock edge.
+     - The conversion bench sets bypass, which skips a device whose terminal voltages and currents
+       moved less than the tolerances since its last evaluation. The same deck then took 3,022 s,
+       with 6.0 ms of load an iteration against 9.0, 80,715 timepoints against 81,359 and D 22015
+       from BIT 22015; the power read 27.29 against 26.68 uW, 2.3% higher. In dc_transfer bypass
+       saved nothing (707 s of load time and 219,272 timepoints against 706 s and 219,181), since every
+       device of the analog core moves at every timepoint, so the co-simulated benches keep it
+       off.
+     - whole conversions at tt, 200 ns step, two edge corners, with and without bypass, and
+       dc_transfer at tt with bypass, 24 December, load about 7
+   * - A 200 ns maximum step in the whole conversion
+     - The bench judges only its word against its own bitstream and the power, so the 50 ns step
+       that dc_transfer keeps for the loop's accuracy is not needed there.
+     - The conversion bench takes a 200 ns maximum step: 81,359 timepoints against 96,336 at 50 ns
+       and 85,466 at 100 ns, every word equal to its bits (22017), and the power 26.68, 26.90 and
+       26.85 uW. A 500 ns step saved only 2.4% more (74,502 against 76,310) and read the power 2.6%
+       lower, so 200 ns stays.
+     - whole conversions at tt, 24 December, load 4 to 8
    * - model_agreement at slow_cold read 0.0572 %FS against 0.05. The transistors read all three inputs
        low (-0.6, 0 and +0.6 V by 14, 9 and 5 words), and tt by 5, 6 and 3
      - A swing-dependent gain was tried first and ruled out: gain_swing_db sits 0.8 dB below gain_db,
