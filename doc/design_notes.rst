@@ -628,6 +628,14 @@ The check therefore fails on the word, and its mismatches figure reads 1.
        26.85 uW. A 500 ns step saved only 2.4% more (74,502 against 76,310) and read the power 2.6%
        lower, so 200 ns stays.
      - whole conversions at tt, 24 December, load 4 to 8
+   * - With the transistor conversion in CI, CI took 317.0 core-minutes of user time against 180
+       (58.4 minutes of wall time against 60)
+     - The conversion took 58 core-minutes, and the co-simulated runs took about 6.4 ms a timepoint
+       against 5.0 ms in the CI run before, though with 11 to 13% fewer timepoints: dc_transfer took
+       1,410 to 1,440 s a corner against 1,259 to 1,304 s. Why the timepoints were slower beside the
+       conversion's 1.8 GB process was not established.
+     - None yet. run_time stays on the pending list with its attempts.
+     - CI script on commit 30e7dae, clean clone, 24 December
    * - model_agreement at slow_cold read 0.0572 %FS against 0.05. The transistors read all three inputs
        low (-0.6, 0 and +0.6 V by 14, 9 and 5 words), and tt by 5, 6 and 3
      - A swing-dependent gain was tried first and ruled out: gain_swing_db sits 0.8 dB below gain_db,

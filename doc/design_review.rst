@@ -143,12 +143,14 @@ with the test or run that now covers each, or the pending row where the part is 
      - high
      - The timing aid of the bench harness was tied to the clock and narrowed, the hold-off shortened
        to 16 cycles and then restored to 64, and the accumulators' asynchronous reset removed (R4 to
-       R8). The transistor decimator then needed corners across its clock edges to count right. The
-       benches' clock now has 0.5 ns edges, and the transistor conversion has corners 0.2 ns apart
-       over the first 1.6 ns of each edge and a strobe window for tt alone (design notes, section 4).
-     - ``make conversion``, outside CI, and the pending rows conversion_typical, power and run_time.
-       The README records timepoints a cycle, time a timepoint, the bench's run time and CI's wall
-       and core time.
+       R8). The transistor decimator then needed help across its clock edges to count right. The
+       benches' clock has 0.5 ns edges, the transistor conversion has one corner 0.2 ns into every
+       rising edge, a 200 ns maximum step and bypass, and every loop bench narrows its strobe window
+       to nine corners around the first strobe's delay (design notes, sections 4 and 5).
+     - The conversion bench in signoff/adc.toml, rows conversion_typical and power in every CI run.
+       The 35-minute target and CI's core-time budget are still missed (pending row run_time). The
+       README records timepoints a cycle, time a timepoint, the bench's run time and CI's wall and
+       core time.
    * - FC2
      - The timing source of the harness repeated every 3,876 ns against a clock period of 3,875.97 ns,
        so it drifted 18 ns off the strobe by the third conversion. At slow_cold the +0.6 V conversion
@@ -157,7 +159,7 @@ with the test or run that now covers each, or the pending row where the part is 
      - Every timing aid is tied to the clock period by expression. The conversion benches print
        decision_errors, the count of decisions against the sign of x2' at the strobe.
      - Rows inl, gain_error and conversion at slow_cold. Row decision_errors of the project's own at
-       every corner in dc_transfer, and in conversion at tt.
+       every corner in dc_transfer; the conversion bench prints the same count at tt as a record.
    * - FC3
      - The ten offset samples read up to +11.86 mV, mostly through the drifting timing aid. With it
        fixed they read -5.07 to +2.92 mV. The largest term left was ota1's first-stage loads, whose

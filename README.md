@@ -36,7 +36,7 @@ The datasheet, doc/datasheet.md, gives the pins and their timing, every row of t
 its figure at each corner and the source of that figure, the supply currents, the noise, the areas and
 the main curves. This section keeps what the datasheet does not: the run time and the layout.
 
-The figures come from `signoff run` in a clean clone (the CI script on commit 7b98002, 24 December
+The figures come from `signoff run` in a clean clone (the CI script on commit 30e7dae, 24 December
 2026). The ota1 and settling figures, and every bench that holds the first integrator, use the
 extraction of the drawn sampler1 and ota1; ota2, the samplers' second stage, the comparator, the bias
 and the clock generator are schematics with estimated wire loads. The model's figures come from
@@ -44,42 +44,45 @@ model/loop.py with the block figures of the model bench at each corner, and its 
 estimate from .noise. The limits are the specification's, and signoff/pending lists each row that is
 not met or not run.
 
-In that run every row was met at every corner except these three, which are on the pending list:
-conversion_typical and power, whose whole-ADC transistor bench runs outside CI, and decision_errors,
-one wrong decision at fast_hot at 2.7 mV of x2'. The model's SNDR is 79.0, 79.3 and 78.6 dB at tt,
-slow_cold and fast_hot, and it agrees with the transistors within 0.041 %FS. All four planted faults
-(three in signoff/adc.toml, one in signoff/integrator1.toml) were caught. Outside CI, the whole-ADC conversion with the decimator as
-transistors (`make conversion`, tt, +0.3 V, ota1 and sampler1 extracted, the other blocks schematic)
-read D = 22017, equal to the word of its own bitstream
-(error 0 LSB, no wrong decision), and measured 26.87 uW.
+In that run both configurations ended SIGNOFF PASS: every row of the specification was met at every
+corner, and all four planted faults (three in signoff/adc.toml, one in signoff/integrator1.toml) were
+caught. The whole-ADC conversion with the decimator as its kit transistors (bench conversion, tt,
++0.3 V, ota1 and sampler1 extracted, the other blocks schematic) read D = 22018, equal to the word of
+its own bitstream (error 1 LSB, no wrong decision), and measured 26.98 uW, so conversion_typical and
+power are judged in CI. The stretch goal of 20 uW is missed (pending item power_stretch). The model's
+SNDR is 79.0, 79.3 and 78.6 dB at tt, slow_cold and fast_hot, and it agrees with the transistors
+within 0.045 %FS. No decision went against x2' in dc_transfer at any corner.
 
 ## Run time
 
-That CI run took 2,729 s (45.5 minutes) of wall time on 8 cores and 212.3 core-minutes of user time
-(1.6 more of system time), which is within the 60-minute wall budget and over the 180 core-minute
-budget. The largest shares are the ten offset samples (about 7 minutes each), the model bench (its
-block runs and three co-simulated conversions at each corner, about 25 minutes a corner) and
-dc_transfer (about 22 minutes a corner).
+That CI run took 3,506 s (58.4 minutes) of wall time on 8 cores, within the 60-minute budget, and
+317.0 core-minutes of user time (2.0 more of system time), against the 180 core-minute budget, which
+is missed by 77%. By each run's own clock, the ten offset samples took 93 core-minutes, the model bench
+82 (its block runs and three co-simulated conversions at each corner), dc_transfer 70 and the
+transistor conversion 58. The co-simulated runs took about 6.4 ms a timepoint there against 5.0 ms
+in the CI run before (commit 7b98002, 212.3 core-minutes without the conversion), although they took
+11 to 13% fewer timepoints; the cause of the slower timepoints was not established.
 
 The conversion bench simulates the whole ADC with the decimator as its 2,591 kit transistors (218
-cells, with the reset synchronizer and clock buffers) and runs outside CI by `make conversion`. Its
-run of 24 December at tt took 5,152 s (86 minutes) by `rusage all`, 108,808 timepoints (334 a cycle
-over 326 cycles) and 442,134 Newton iterations, about 47 ms a timepoint, at a load of 5 to 9 on 8
-cores while CI ran beside it. The target is 35 minutes on one idle core (30 as the aim), which is
-missed by about 2.5 times, and the specification's aim of 30 minutes for CI is missed by 15 minutes.
+cells, with the reset synchronizer and clock buffers). In that CI run it took 3,478 s (58.0 minutes)
+by `rusage all`, 76,310 timepoints (234 a cycle over the 326 cycles from the release of reset to the
+loaded word) and 337,438 Newton iterations, 45.6 ms a
+timepoint at a load of 7 to 8 on 8 cores. The target is 35 minutes on one idle core (30 as the aim),
+which that run misses by 23 minutes, and the specification's aim of 30 minutes for CI is missed too.
 
-Three things set the bench's timepoints (design notes, sections 4 and 5). The benches' clock has 0.5
-ns edges, because with the former 5 ns edges the decimator's clock buffers switched mid-ramp, where
-ngspice's step had grown past a flip-flop's delay, and the counter lost counts. Even with sharp edges
-ngspice sometimes skipped the step cut after a clock corner, so the bench adds corners 0.2 ns apart
-over the first 1.6 ns of every clock edge. The comparator's strobe needs corners 1 ns apart, which
-this tt-only bench keeps to 16 to 23 ns after each rising edge (the other loop benches span 11 to
-29 ns for every corner). The 50 ns maximum step stays, because 200 ns moved a word by 8 LSB, and the
-hold-off stays at 64 cycles, because 16 cycles left ota2's common-mode feedback unsettled at fast_hot.
-A timepoint takes about 47 ms with the decimator's transistors, against 5 to 9 ms in the
-co-simulated benches.
-Both targets are therefore missed, and conversion_typical and power stay pending until the bench
-fits CI.
+What sets the bench's time (design notes, sections 4 and 5): three quarters of it is the evaluation
+of the decimator's transistors, which ngspice repeats at every Newton iteration although they switch
+only in the few nanoseconds after a clock edge; bypass, which skips a device whose voltages moved less
+than the tolerances, took a third off that load and reads the power 2.3% high against a run without
+it. The benches' clock has 0.5 ns edges, and ngspice still skipped the step cut at about one rising
+edge in eight, so the bench adds one corner 0.2 ns into every rising edge (eight corners an edge took
+13% more timepoints than two, and two 6% more than one). The comparator's strobe needs corners 1 ns apart, now nine around the first
+strobe's delay in every loop bench. The conversion bench takes a 200 ns maximum step, since it judges
+only its word against its own bitstream and the power, while the precision benches keep 50 ns, since
+there a 200 ns step moved a word by 8 LSB. The hold-off stays at 64 cycles, because 16 cycles left ota2's
+common-mode feedback unsettled at fast_hot. The levers left are fewer decimator transistors (the 56
+flip-flops are 1,472 of the 2,591, and ABC scripts saved at most 3.5%) and a faster common-mode start
+for a shorter hold-off, each a change of the architecture.
 
 ## Layout
 
@@ -99,15 +102,16 @@ SIGNOFF OPEN means that all that failed is on the pending list, signoff/pending.
 On a fresh machine with the SKY130 PDK, ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout and
 signoff on the path:
 
-    make convert VIN=0.3   # one conversion at tt, decimator co-simulated, about 7 minutes
+    make convert VIN=0.3   # one conversion at tt, decimator co-simulated, about 8 minutes
     make test              # builds from source and runs the project's own tests
 
 `make convert` prints the input, the word, the 12-bit code and the input that the word reads (for 0.3 V:
-word 22015, code 2958, 0.29994 V, run at tt before the drawn cells were taken into the configuration).
-`make conversion` runs the whole ADC with the decimator as its kit transistors (about 1.5 hours),
-`make netlist-check` the decimator's transistor netlist alone for one conversion (about 50 minutes),
-`make powerup` the power-up conversions at slow_cold and fast_hot, `make crossings` the block benches
-at the corner crossings, and `make plots` the datasheet's curves, all outside CI.
+word 22018, code 2959, +0.30011 V, in 467 s on commit 30e7dae at a load of about 2, 24 December).
+`make conversion` runs the whole ADC with the decimator as its kit transistors at tt, the bench that
+CI runs for conversion_typical and power (about an hour). Outside CI, `make netlist-check` runs the
+decimator's transistor netlist alone for one conversion (about 30 to 50 minutes), `make powerup` the
+power-up conversions at slow_cold and fast_hot, `make crossings` the block benches at the corner
+crossings, and `make plots` the datasheet's curves.
 
 `make signoff` runs `signoff run` on each configuration in signoff/, and `make pending` prints the open
 items. .ci/run does all of these.

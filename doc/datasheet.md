@@ -56,15 +56,15 @@ not met yet or not measured, and signoff/pending gives their best figures.
 
 <!-- table: written by doc/spec_table.py -->
 
-Figures from `signoff run signoff/adc.toml`, CI script in a clean clone of commit 7b98002, 24 December 2026, ota1 and sampler1 extracted. Each cell is the worst value printed at that corner, and the margin is the worst over the corners.
+Figures from `signoff run signoff/adc.toml`, CI script in a clean clone of commit 30e7dae, 24 December 2026, ota1 and sampler1 extracted. Each cell is the worst value printed at that corner, and the margin is the worst over the corners.
 
 | Row | Limit | tt | slow_cold | fast_hot | Margin | Source |
 |---|---|---|---|---|---|---|
 | conversion | at most 65 LSB | 1.00 | 2.00 | 1.00 | 63.0 | transistors, ota1 and sampler1 extracted |
-| conversion_typical | at most 0 LSB |  |  |  | not measured, pending | transistors, ota1 and sampler1 extracted |
-| inl | at most 4 LSB | 0.335 | 0.586 | 0.167 | 3.41 | transistors, ota1 and sampler1 extracted |
-| gain_error | at most 2 %FS | 0.0276 | 0.0689 | 0.0092 | 1.93 | transistors, ota1 and sampler1 extracted |
-| offset | -8 to 8 mV | -0.110 | 0.165 | -0.165 | 7.83 | transistors, ota1 and sampler1 extracted |
+| conversion_typical | at most 0 LSB | 0 |  |  | 0 | transistors, ota1 and sampler1 extracted |
+| inl | at most 4 LSB | 0.335 | 0.920 | 0.0837 | 3.08 | transistors, ota1 and sampler1 extracted |
+| gain_error | at most 2 %FS | 0.0276 | 0.0873 | 0.0046 | 1.91 | transistors, ota1 and sampler1 extracted |
+| offset | -8 to 8 mV | -0.110 | -0.386 | -0.165 | 7.61 | transistors, ota1 and sampler1 extracted |
 | offset_mismatch | -8 to 8 mV | -4.96 |  |  | 3.04 | transistors, ota1 and sampler1 extracted, ten mismatch samples |
 | settling | at most 1.5 us | 0.902 | 1.26 | 0.627 | 0.243 | transistors, ota1 and sampler1 extracted |
 | ota1_phase_margin | at least 50 deg | 65.5 | 65.6 | 65.2 | 15.2 | transistors, ota1 and sampler1 extracted |
@@ -72,9 +72,9 @@ Figures from `signoff run signoff/adc.toml`, CI script in a clean clone of commi
 | ota2_phase_margin | at least 50 deg | 58.3 | 56.1 | 61.2 | 6.10 | schematic |
 | bias_startup | at most 20 us | 1.32 | 2.14 | 0.888 | 17.9 | schematic |
 | sndr | at least 74 dB | 79.0 | 79.3 | 78.6 | 4.64 | model |
-| model_agreement | at most 0.05 %FS | 0.0245 | 0.0408 | 0.0204 | 0.0092 | model against transistors |
-| power | at most 30 uW |  |  |  | not measured, pending | transistors, ota1 and sampler1 extracted |
-| power_stretch (stretch) | at most 20 uW |  |  |  | not measured | transistors, ota1 and sampler1 extracted |
+| model_agreement | at most 0.05 %FS | 0.0245 | 0.0449 | 0.0163 | 0.0051 | model against transistors |
+| power | at most 30 uW | 27.0 |  |  | 3.02 | transistors, ota1 and sampler1 extracted |
+| power_stretch (stretch) | at most 20 uW | 27.0 |  |  | -6.98 (missed) | transistors, ota1 and sampler1 extracted |
 | logic_bench | at most 0 | 0 |  |  | 0 | RTL and gates (Icarus) |
 | logic_reset | at most 0 | 0 |  |  | 0 | RTL and gates (Icarus) |
 | flow_drc | at most 0 | 0 |  |  | 0 | routed decimator (OpenROAD) |
@@ -102,9 +102,10 @@ from its netlist. Supply power counts VDD and the power that the VREF source del
 The sum at tt is 14.8 uA, about 27 uW at 1.8 V with the reference, inside the 30 uW limit and above the
 20 uW stretch goal. ota1 draws 2.2 times its budget, because its extracted settling at slow_cold is
 limited by the slewing of its class-A output stage. The whole-ADC conversion with the decimator as
-transistors (`make conversion`, tt, +0.3 V, 24 December 2026, ota1 and sampler1 extracted) measured 26.87 uW over the conversion,
-and its word equalled the word of its own bitstream. That bench runs outside CI because of its run
-time, so the power and conversion_typical rows stay pending in the table above.
+transistors (bench conversion, tt, +0.3 V, ota1 and sampler1 extracted, in the sign-off run of section
+4) measured 26.98 uW over the conversion, and its word equalled the word of its own bitstream. That
+bench runs with ngspice's bypass for speed, which read the power 2.3% higher in an otherwise equal pair
+of runs with an earlier clock-edge aid (27.29 against 26.68 uW, 24 December; design notes, section 5).
 
 ## 6. Noise
 
