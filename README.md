@@ -67,8 +67,11 @@ The conversion bench simulates the whole ADC with the decimator as its 2,591 kit
 cells, with the reset synchronizer and clock buffers). In that CI run it took 3,478 s (58.0 minutes)
 by `rusage all`, 76,310 timepoints (234 a cycle over the 326 cycles from the release of reset to the
 loaded word) and 337,438 Newton iterations, 45.6 ms a
-timepoint at a load of 7 to 8 on 8 cores. The target is 35 minutes on one idle core (30 as the aim),
-which that run misses by 23 minutes, and the specification's aim of 30 minutes for CI is missed too.
+timepoint at a load of 7 to 8 on 8 cores. Run alone by `make conversion` on the same commit (24
+December, load about 1, with `make convert` beside it for its first 8 minutes), the same bench took
+3,063 s (51.1 minutes), 40.1 ms a timepoint, and read the same word and power. The target is 35
+minutes on one idle core (30 as the aim), which is missed by 16 minutes (46%), and the specification's
+aim of 30 minutes for CI is missed too.
 
 What sets the bench's time (design notes, sections 4 and 5): three quarters of it is the evaluation
 of the decimator's transistors, which ngspice repeats at every Newton iteration although they switch
