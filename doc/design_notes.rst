@@ -606,6 +606,15 @@ The check therefore fails on the word, and its mismatches figure reads 1.
        recur. Offset samples 1 and 2 read the same figures as before (-1.324 and
        +0.993 mV) with 11.5% fewer timepoints.
      - dc_transfer at every corner and offset samples 1 and 2 at tt, 24 December, load 5 to 9
+   * - The first narrowed strobe window landed its corners on whole nanoseconds, drifted 0.03 ns a
+       cycle, and repeated only in the first cycle after START
+     - A vector written into alter through $& substitution keeps six significant digits, which is
+       1 ns at 250 us; and the source's repeat starts at the index that r= named when the deck was
+       read, so a shorter vector moved it.
+     - The decks build the new vector with let, which keeps full precision, and keep the 21 points
+       up to tfirst in their places. The corners then sat at the measured delay minus 3 ns to plus
+       5 ns in every cycle.
+     - 70-cycle sections of the offset deck at tt, 24 December
    * - The whole conversion still took 4,191 s with the clock-edge corners reduced and a 200 ns
        maximum step, at about 9 ms a Newton iteration
      - Three quarters of the time is the load of the decimator's 2,591 transistors, which ngspice
