@@ -35,11 +35,13 @@ test: deps all rtl-test
 # Sign-off
 # ---------------------------------------------------------------------------
 
-# The configurations run side by side, each with its own share of the cores,
-# and print their logs when done.
+# The configurations run side by side and print their logs when done. adc
+# takes every core, since integrator1 holds one core for only its first few
+# minutes, and a share of nproc - 1 would leave a 2-core machine on one core
+# for the rest of the run.
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 NPROC                     := $(shell nproc)
-SIGNOFF_CORES_adc         ?= $(if $(filter 1,$(NPROC)),1,$(shell expr $(NPROC) - 1))
+SIGNOFF_CORES_adc         ?= $(NPROC)
 SIGNOFF_CORES_integrator1 ?= 1
 
 .PHONY: $(SIGNOFF_RUNS)
@@ -88,13 +90,14 @@ conversion: all
 # Datasheet curves
 # ---------------------------------------------------------------------------
 
-# The model, ota1_loop and settling at tt, then the PNG files in doc/
+# The transfer bench (for the model's block figures), ota1_loop and settling
+# at tt, then the PNG files in doc/
 PLOTS := build/plots
 
 plots: all
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(SIGNOFF) sim signoff/adc.toml model ota1_loop settling --corner tt --out $(PLOTS)/run -j 1
-	$(PYTHON) doc/plots.py --model $(PLOTS)/run/spec/model/tt \
+	$(SIGNOFF) sim signoff/adc.toml transfer ota1_loop settling --corner tt --out $(PLOTS)/run -j 1
+	$(PYTHON) doc/plots.py --model $(PLOTS)/run/spec/transfer/tt \
 	  --loop $(PLOTS)/run/spec/ota1_loop/tt --settling $(PLOTS)/run/spec/settling/tt
 
 clean:

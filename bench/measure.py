@@ -272,8 +272,36 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def run_dc_transfer(arguments, table, level):
+def conversion_starts(table, level, done_times):
+    """Time at which RSTINT last fell before each DONE, where integration begins."""
+    time = column(table, "time")
+    falls = crossings(time, column(table, "rstint"), level, "fall")
+    starts = []
+    for done in done_times:
+        before = falls[falls < done]
+        if len(before) == 0:
+            raise MeasureError("RSTINT never falls before DONE")
+        starts.append(before[-1])
+    return numpy.array(starts)
+
+
+def start_states(table, level, starts, lead=STROBE_LEAD):
+    """x1' at the end of the first P1 of each conversion, just before the falling CLK edge."""
+    time = column(table, "time")
+    falls = crossings(time, column(table, "clk"), level, "fall")
+    following = numpy.searchsorted(falls, starts)
+    if numpy.any(following >= len(falls)):
+        raise MeasureError("a conversion has no falling CLK edge after its start")
+    return at(time, column(table, "x1"), falls[following] - lead)
+
+
+def run_transfer(arguments, table, level):
     inputs = [float(value) for value in arguments.inputs.split(",")]
+    transfer_figures(inputs, table, level)
+
+
+def transfer_figures(inputs, table, level):
+    """Static figures, common modes, start states and decisions of the transfer conversions."""
     done, read = words(table, level)
     figures = static_figures(inputs, read)
     for volts, word in zip(inputs, read):
@@ -282,11 +310,21 @@ def run_dc_transfer(arguments, table, level):
         show(name, figures[name])
     for error in figures["error_lsb"]:
         show("error_lsb", float(error))
+
+    # common modes at the last cycle of every conversion
     time = column(table, "time")
     for node in ("cm1", "cm2"):
         for value in at(time, column(table, node), done - WORD_DELAY):
             show("sum_cm_v", float(value))
+    for node in ("out1", "out2"):
+        for value in at(time, column(table, node), done - WORD_DELAY):
+            show("out_cm_v", float(value))
+
+    starts = conversion_starts(table, level, done)
+    for value in start_states(table, level, starts):
+        show("x1_start_mv", float(value) * 1e3)
     show_decisions(table, level)
+    return done, read
 
 
 def run_offset(arguments, table, level):
@@ -330,7 +368,7 @@ def run_powerup(arguments, table, level):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure")
-    parser.add_argument("bench", choices=("dc_transfer", "offset", "convert", "conversion", "powerup"))
+    parser.add_argument("bench", choices=("transfer", "offset", "convert", "conversion", "powerup"))
     parser.add_argument("--inputs", default="-0.6,0,0.6")
     parser.add_argument("--input", type=float, default=0.3)
     parser.add_argument("--vdd", type=float, default=None)
@@ -345,7 +383,7 @@ def main(argv=None):
     path = arguments.file or Path(os.environ.get("SIGNOFF_DIR", ".")) / WAVES
     try:
         table = read_table(path)
-        {"dc_transfer": run_dc_transfer, "offset": run_offset, "convert": run_convert,
+        {"transfer": run_transfer, "offset": run_offset, "convert": run_convert,
          "conversion": run_conversion,
          "powerup": run_powerup}[arguments.bench](
             arguments, table, arguments.vdd / 2)

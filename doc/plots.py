@@ -129,7 +129,7 @@ def settling_plot(run, path):
 
 def main():
     parser = argparse.ArgumentParser(prog="plots")
-    parser.add_argument("--model", help="run folder of the model bench")
+    parser.add_argument("--model", help="run folder of the transfer bench")
     parser.add_argument("--loop", help="run folder of ota1_loop")
     parser.add_argument("--settling", help="run folder of the settling bench")
     parser.add_argument("--out", default="doc")

@@ -20,7 +20,6 @@ END = "<!-- end of table -->"
 
 # Where each bench's figure comes from
 SOURCE = {
-    "model": "model",
     "logic": "RTL and gates (Icarus)",
     "flow": "routed decimator (OpenROAD)",
     "startup": "schematic",
@@ -28,6 +27,7 @@ SOURCE = {
 }
 EXTRACTED = "transistors, ota1 and sampler1 extracted"
 ROW_SOURCE = {
+    "sndr": "model",
     "model_agreement": "model against transistors",
     "offset_mismatch": EXTRACTED + ", ten mismatch samples",
 }

@@ -143,10 +143,10 @@ def test_switch_step_refuses_a_value_that_is_not_finite():
         loop.convert([0.1], loop.Corner(switch_step1_v=math.inf))
 
 
-def test_model_bench_needs_the_switch_step():
-    from bench import model_bench
-    assert model_bench.one({"switch_step_uv": [-64.5]}, "switch_step_uv") == -64.5
-    with pytest.raises(model_bench.BenchError):
-        model_bench.one({"reset_residue_uv": [12.5]}, "switch_step_uv")
-    with pytest.raises(model_bench.BenchError):
-        model_bench.one({"switch_step_uv": [math.nan]}, "switch_step_uv")
+def test_transfer_bench_needs_the_switch_step():
+    from bench import transfer as transfer_bench
+    assert transfer_bench.one({"switch_step_uv": [-64.5]}, "switch_step_uv") == -64.5
+    with pytest.raises(transfer_bench.BenchError):
+        transfer_bench.one({"reset_residue_uv": [12.5]}, "switch_step_uv")
+    with pytest.raises(transfer_bench.BenchError):
+        transfer_bench.one({"switch_step_uv": [math.nan]}, "switch_step_uv")

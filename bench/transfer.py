@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# model_bench.py    block runs, transistor conversions and the model
+# transfer.py    transistor conversions, block runs and the model
 # ---------------------------------------------------------------------------
 
 import dataclasses
@@ -22,16 +22,17 @@ from model import loop, transfer  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 INPUTS = (-0.6, 0.0, 0.6)
 
-# Block runs
+# Decks
 # Each deck runs as signoff would run it alone, from the header and netlist
-# of this corner, in a folder of its own.
+# of this corner, in a folder of its own. The conversions come first, since
+# they are the longest run and every row of this bench needs them.
 DECKS = {
+    "conversions":   "bench/transfer.sp",
     "ota1_loop":     "bench/ota1_loop.sp",
     "ota2_loop":     "bench/ota2_loop.sp",
     "settling":      "bench/settling.sp",
     "ota1_noise":    "bench/ota1_noise.sp",
     "switch_charge": "bench/switch_charge.sp",
-    "dc_transfer":   "bench/dc_transfer.sp",
 }
 
 FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+|nan|inf)\s*$")
@@ -99,6 +100,24 @@ def worst_difference(model_volts, transistor_volts):
     return float(numpy.max(numpy.abs(model_volts - transistor_volts))) / transfer.FULL_SCALE * 100
 
 
+# ---------------------------------------------------------------------------
+# Transistor conversions
+# ---------------------------------------------------------------------------
+
+def transistor_words(header, netlist, base):
+    """Words of the three conversions, with their static figures and decisions printed."""
+    folder = run_deck("conversions", header, netlist, base)
+    table = measure.read_table(folder / measure.WAVES)
+    _, words = measure.transfer_figures(list(INPUTS), table, float(environment("SIGNOFF_VDD")) / 2)
+    if len(words) != len(INPUTS):
+        raise BenchError(f"the conversions gave {len(words)} words, not {len(INPUTS)}")
+    return words
+
+
+# ---------------------------------------------------------------------------
+# Model
+# ---------------------------------------------------------------------------
+
 def corner_figures(header, netlist, base):
     """Model parameters of this corner from its block runs."""
     ota1 = figures(run_deck("ota1_loop", header, netlist, base))
@@ -124,31 +143,15 @@ def corner_figures(header, netlist, base):
     )
 
 
-def transistor_words(header, netlist, base):
-    folder = run_deck("dc_transfer", header, netlist, base)
-    table = measure.read_table(folder / measure.WAVES)
-    _, words = measure.words(table, float(environment("SIGNOFF_VDD")) / 2)
-    if len(words) != len(INPUTS):
-        raise BenchError(f"dc_transfer gave {len(words)} words, not {len(INPUTS)}")
-    return words
-
-
-def main():
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    base = Path(environment("SIGNOFF_DIR"))
-    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-
-    corner = corner_figures(header, netlist, base)
-    transistors = transistor_words(header, netlist, base)
-    (base / "corner.json").write_text(json.dumps(dataclasses.asdict(corner), indent=1) + "\n")
-
+def model_figures(corner, transistors, seed):
     # The nominal corners draw no mismatch, so offset1_v stays at zero. The
-    # step of switch_charge carries the offset that dc_transfer shows at these
-    # corners, the switches' charge and the simulator's own.
+    # step of switch_charge carries the offset that the conversions show at
+    # these corners, the switches' charge and the simulator's own.
     model = loop.dc_words(INPUTS, corner, seed)
     record, x1_sine, x2_sine = loop.sine_record(corner, seed)
     x1_sweep, x2_sweep = loop.sweep_maxima(corner)
+    difference = worst_difference(transfer.word_to_volts(numpy.array(model)),
+                                  transfer.word_to_volts(numpy.array(transistors)))
 
     print("* model figures; clocked noise is an estimate from .noise")
     for volts, word, word_model in zip(INPUTS, transistors, model):
@@ -157,17 +160,29 @@ def main():
           f" and {corner.settle2_us:.3f} us, {corner.thermal1_v_rthz * 1e9:.1f} nV/rtHz,"
           f" flicker corner {corner.flicker1_corner_hz / 1e3:.2f} kHz")
     print(f"* switch step {corner.switch_step1_v * 1e6:+.1f} uV a cycle on x1'")
-    print(f"sndr_db = {loop.sndr_db(record):.3f}")
-    print(f"dc_error_pct = {worst_difference(transfer.word_to_volts(numpy.array(model)), transfer.word_to_volts(numpy.array(transistors))):.5f}")
-    print(f"x1_max_sweep_v = {x1_sweep:.4f}")
-    print(f"x2_max_sweep_v = {x2_sweep:.4f}")
-    print(f"x1_max_sine_v = {x1_sine:.4f}")
-    print(f"x2_max_sine_v = {x2_sine:.4f}")
+    measure.show("sndr_db", loop.sndr_db(record))
+    measure.show("dc_error_pct", difference)
+    measure.show("x1_max_sweep_v", x1_sweep)
+    measure.show("x2_max_sweep_v", x2_sweep)
+    measure.show("x1_max_sine_v", x1_sine)
+    measure.show("x2_max_sine_v", x2_sine)
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    base = Path(environment("SIGNOFF_DIR"))
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+
+    transistors = transistor_words(header, netlist, base)
+    corner = corner_figures(header, netlist, base)
+    (base / "corner.json").write_text(json.dumps(dataclasses.asdict(corner), indent=1) + "\n")
+    model_figures(corner, transistors, seed)
 
 
 if __name__ == "__main__":
     try:
         main()
     except (BenchError, measure.MeasureError, OSError, ValueError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"transfer: {error}", file=sys.stderr)
         sys.exit(1)

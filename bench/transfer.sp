@@ -1,4 +1,4 @@
-lorsig dc_transfer: conversions at -0.6, 0 and +0.6 V, decimator co-simulated
+lorsig transfer: conversions at -0.6, 0 and +0.6 V, decimator co-simulated
 
 * ----------------------------------------------------------------------------
 * Bench
@@ -74,11 +74,14 @@ let word = (v(d0) gt 0.8) + 2 * (v(d1) gt 0.8) + 4 * (v(d2) gt 0.8) + 8 * (v(d3)
 + + 4096 * (v(d12) gt 0.8) + 8192 * (v(d13) gt 0.8) + 16384 * (v(d14) gt 0.8) + 32768 * (v(d15) gt 0.8)
 let cm1 = (v(xmod.xint1.sump) + v(xmod.xint1.sumn)) / 2
 let cm2 = (v(xmod.xint2.sump) + v(xmod.xint2.sumn)) / 2
+let out1 = (v(xmod.x1p) + v(xmod.x1n)) / 2
+let out2 = (v(xmod.x2p) + v(xmod.x2n)) / 2
+let x1 = v(xmod.x1p) - v(xmod.x1n)
 let x2 = v(xmod.x2p) - v(xmod.x2n)
 let strobe = v(xmod.strobe)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(clk) v(bit) v(rstint) v(done) word cm1 cm2 x2 strobe
+wrdata waves.txt v(clk) v(bit) v(rstint) v(done) word cm1 cm2 out1 out2 x1 x2 strobe
 rusage all
 .endc
 .end
