@@ -19,7 +19,7 @@
 
 * P1: hold on Ch1, Cs1 tops shorted and off the summing nodes, Cs2 sampling
 .subckt hold VDD VSS VREF SUMP SUMN GP GN OUTP OUTN P1 P1B P2 P2B IBIAS
-xdut    VDD VSS GP GN OUTP OUTN VREF IBIAS P1 P1B P2 P2B ota1
+xdut    VDD VSS GP GN OUTP OUTN VREF IBIAS P1 P1B P2 P2B VSS VDD ota1
 xchp    SUMP  OUTN  sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xchn    SUMN  OUTP  sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 bfbp    fbp   VSS   v = v(VREF) + (v(OUTN) - v(OUTP))/2
@@ -39,7 +39,7 @@ rsrv    srv   xdut.cmfb 1g
 
 * P2: integrate, Cs1 bottoms at the DAC levels, Cs2 into integrator 2
 .subckt integrate VDD VSS VREF SUMP SUMN GP GN OUTP OUTN P1 P1B P2 P2B IBIAS
-xdut    VDD VSS GP GN OUTP OUTN VREF IBIAS P1 P1B P2 P2B ota1
+xdut    VDD VSS GP GN OUTP OUTN VREF IBIAS P1 P1B P2 P2B VSS VDD ota1
 xchp    SUMP  OUTN  sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xchn    SUMN  OUTP  sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 bfbp    fbp   VSS   v = v(VREF) + (v(OUTN) - v(OUTP))/2

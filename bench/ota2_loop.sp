@@ -19,7 +19,7 @@
 
 * P1: hold on Ch2, Cs2 and Cd2 tops shorted and off the summing nodes
 .subckt hold VDD VSS VREF SUMP SUMN GP GN OUTP OUTN P1 P1B P2 P2B IBIAS
-xdut    VDD VSS GP GN OUTP OUTN VREF IBIAS P1 P1B P2 P2B ota2
+xdut    VDD VSS GP GN OUTP OUTN VREF IBIAS P1 P1B P2 P2B VSS VDD ota2
 xchp    SUMP  OUTN  sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xchn    SUMN  OUTP  sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 bfbp    fbp   VSS   v = v(VREF) + (v(OUTN) - v(OUTP))/2
@@ -39,7 +39,7 @@ rsrv    srv   xdut.cmfb 1g
 
 * P2: integrate, Cs2 and Cd2 bottoms at their P2 levels
 .subckt integrate VDD VSS VREF SUMP SUMN GP GN OUTP OUTN P1 P1B P2 P2B IBIAS
-xdut    VDD VSS GP GN OUTP OUTN VREF IBIAS P1 P1B P2 P2B ota2
+xdut    VDD VSS GP GN OUTP OUTN VREF IBIAS P1 P1B P2 P2B VSS VDD ota2
 xchp    SUMP  OUTN  sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xchn    SUMN  OUTP  sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 bfbp    fbp   VSS   v = v(VREF) + (v(OUTN) - v(OUTP))/2

@@ -25,7 +25,7 @@
 * pulled the sink bias down, and the operating point settled with both
 * outputs at 0.6 V.
 .subckt integrate VDD VSS VREF SUMP SUMN GP GN OUTP OUTN P1 P1B P2 P2B IBIAS
-xdut    VDD VSS GP GN OUTP OUTN VREF IBIAS P1 P1B P2 P2B ota2
+xdut    VDD VSS GP GN OUTP OUTN VREF IBIAS P1 P1B P2 P2B VSS VDD ota2
 xchp    SUMP  OUTN  sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xchn    SUMN  OUTP  sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 bfbp    fbp   VSS   v = v(VREF) + (v(OUTN) - v(OUTP))/2

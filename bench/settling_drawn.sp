@@ -187,7 +187,7 @@ iib1    ib1     0  {ibias}
 
 xsamp1  vdds 0 inp inn vref sump sumn x1p x1n bit bitb p1 p1b p1d p1db p2 p2b p2d p2db
 +       rst rstb sampler1
-xota1   vdd1 0 sump sumn x1p x1n vref ib1 p1 p1b p2 p2b ota1
+xota1   vdd1 0 sump sumn x1p x1n vref ib1 p1 p1b p2 p2b rst rstb ota1
 
 * ----------------------------------------------------------------------------
 * Next-stage load

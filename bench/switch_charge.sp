@@ -75,11 +75,11 @@ xbias   vdd 0 ib1 ib2 bias
 
 xsamp1  vdd 0 inp inn vref sump sumn x1p x1n bit bitb p1 p1b p1d p1db p2 p2b p2d p2db
 +       rst rstb sampler1
-xota1   vdd 0 sump sumn x1p x1n vref ib1 p1 p1b p2 p2b ota1
+xota1   vdd 0 sump sumn x1p x1n vref ib1 p1 p1b p2 p2b rst rstb ota1
 
 xsamp2  vdd 0 x1p x1n vref s2p s2n x2p x2n bit bitb p1 p1b p1d p1db p2 p2b p2d p2db
 +       rst rstb sampler2
-xota2   vdd 0 s2p s2n x2p x2n vref ib2 p1 p1b p2 p2b ota2
+xota2   vdd 0 s2p s2n x2p x2n vref ib2 p1 p1b p2 p2b rst rstb ota2
 
 * ----------------------------------------------------------------------------
 * Wire loads between blocks (estimates)

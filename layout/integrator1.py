@@ -623,9 +623,10 @@ def draw_res(canvas, device, x0):
 # Two rows, each mirrored about its centre so that both halves see the same
 # neighbours and the same wiring. The lower row holds the input quad, the
 # idle and burst sinks and the resistors, the upper row the loads, the tail
-# mirror, the output stage and the common-mode switches. "dummy:NAME" draws
-# a copy of NAME with every terminal on its body supply, and SPLIT draws a
-# device as equal parallel halves for the common-centroid quad.
+# mirror, the output stage with its replica and the common-mode switches.
+# "dummy:NAME" draws a copy of NAME with every terminal on its body supply,
+# and SPLIT draws a device as equal parallel halves for the common-centroid
+# quad.
 
 SPLIT = {"xminp": 2, "xminn": 2}
 
@@ -633,21 +634,21 @@ OTA_ROWS = [
     [r"xrhp1", r"xmbp1", r"xmbp2", r"xmidlp.*",
      r"dummy:xminp", r"xminp_a", r"xminn_a", r"xminn_b", r"xminp_b", r"dummy:xminn",
      r"xmidln.*", r"xmbn2", r"xmbn1", r"xrhp2"],
-    [r"xsw1a\..*", r"xsw2a\..*", r"xsw1b\..*", r"xsw2b\..*", r"xmsnkp.*",
-     r"xmfolp", r"xmoutp", r"xmref",
+    [r"xswrst\..*", r"xsw1a\..*", r"xsw2a\..*", r"xsw1b\..*", r"xsw2b\..*", r"xmsnkp.*",
+     r"xmfolp", r"xmoutp", r"xmrepp", r"xmref",
      r"dummy:xmldpn", r"xmldpn", r"xmldpp", r"xmldnn", r"xmldnp", r"dummy:xmldnp",
      r"dummy:xmtail1", r"xmtail1", r"xmtail2", r"xmtail3", r"xmunit",
      r"xmtail4", r"xmtail5", r"xmtail6", r"dummy:xmtail6",
-     r"xmcopy", r"xmoutn", r"xmfoln", r"xmsnkn.*",
-     r"xsw2d\..*", r"xsw1d\..*", r"xsw2c\..*", r"xsw1c\..*"],
+     r"xmcopy", r"xmrepn", r"xmoutn", r"xmfoln", r"xmsnkn.*",
+     r"xsw2d\..*", r"xsw1d\..*", r"xsw2c\..*", r"xsw1c\..*", r"xmrep"],
 ]
 
 OTA_CAPS = [r"xcrfp", r"xcsnp", r"xchp1", r"xcdv1", r"xccp",
             r"xccn", r"xcdv2", r"xchp2", r"xcsnn", r"xcrfn"]
 
 # Empty tracks keep the clocks and burst gates away from the quiet nets
-OTA_TRACKS = ["VSS", None, "gb1", "gb2", None, "P1", "P1B", "P2", "P2B", None,
-              "VCM", "rbp", "rtp", "rbn", "rtn", None, "VDD", None, "cmfb", None,
+OTA_TRACKS = ["VSS", None, "gb1", "gb2", None, "P1", "P1B", "P2", "P2B", "RST", "RSTB", None,
+              "VCM", "rbp", "rtp", "rbn", "rtn", None, "VDD", None, "cmfb", "vrep", None,
               "OUTP", "OUTN", None, "folp", "foln", None, "d1p", "d1n", None,
               "IBIAS", "vbn", None, "tail", "INP", "INN"]
 

@@ -7,6 +7,6 @@
 
 xsampler VDD VSS INP INN VREF sump sumn OUTP OUTN BIT BITB P1 P1B P1D P1DB P2 P2B P2D P2DB
 +        RST RSTB sampler2
-xota     VDD VSS sump sumn OUTP OUTN VREF IBIAS P1 P1B P2 P2B ota2
+xota     VDD VSS sump sumn OUTP OUTN VREF IBIAS P1 P1B P2 P2B RST RSTB ota2
 
 .ends integrator2

@@ -2,7 +2,7 @@
 * ota1.spice    first integrator two-stage fully differential OTA
 * ----------------------------------------------------------------------------
 
-.subckt ota1 VDD VSS INP INN OUTP OUTN VCM IBIAS P1 P1B P2 P2B
+.subckt ota1 VDD VSS INP INN OUTP OUTN VCM IBIAS P1 P1B P2 P2B RST RSTB
 
 * ----------------------------------------------------------------------------
 * Bias mirrors
@@ -117,18 +117,30 @@ xmbn2   foln  gb2   VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0
 xcsnp   OUTP  cmfb  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcsnn   OUTN  cmfb  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* refresh capacitors, charged to VCM - vbn in P1 and shared in P2
+* refresh capacitors, charged to VCM - vrep in P1 and shared in P2
 xcrfp   rtp   rbp   sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xcrfn   rtn   rbn   sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 
 xsw1a   rbp   VCM   P1 P1B VDD VSS ota1_gate
-xsw1b   rtp   vbn   P1 P1B VDD VSS ota1_gate
+xsw1b   rtp   vrep  P1 P1B VDD VSS ota1_gate
 xsw1c   rbn   VCM   P1 P1B VDD VSS ota1_gate
-xsw1d   rtn   vbn   P1 P1B VDD VSS ota1_gate
+xsw1d   rtn   vrep  P1 P1B VDD VSS ota1_gate
 xsw2a   rbp   OUTP  P2 P2B VDD VSS ota1_gate
 xsw2b   rtp   cmfb  P2 P2B VDD VSS ota1_gate
 xsw2c   rbn   OUTN  P2 P2B VDD VSS ota1_gate
 xsw2d   rtn   cmfb  P2 P2B VDD VSS ota1_gate
+
+* Replica of the sink gate voltage at the output stage's own current, the
+* reference of the feedback in place of vbn. Each PMOS is 1/20 of an output
+* device, so the pair feeds one sink unit the current of a sink unit.
+xmrepp  vrep  d1p   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmrepn  vrep  d1n   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmrep   vrep  vrep  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Preset of the feedback node to vrep through reset, so that each conversion
+* starts with the sinks at their settled bias. Smallest gate, since the node
+* settles in well under a cycle and its release charge moves the outputs.
+xswrst  cmfb  vrep  RST RSTB VDD VSS ota1_gate
 
 .ends ota1
 
