@@ -12,7 +12,7 @@
 .param tedge = 5n
 
 * hold-off of the decimator after RST_N, in cycles, as in the RTL
-.param holdoff = 64
+.param holdoff = 16
 
 * supply and reference
 VDD   vdd    0  {vdd}

@@ -12,7 +12,7 @@ netlist check of the synthesized decimator as transistors, one conversion
 .param period  = 3.876u
 .param first   = 2u
 .param edge    = 5n
-.param holdoff = 64
+.param holdoff = 16
 .csparam period  = {period}
 .csparam first   = {first}
 .csparam holdoff = {holdoff}

@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module decimator #(
-    parameter int HOLDOFF_CYCLES = 64
+    parameter int HOLDOFF_CYCLES = 16
 ) (
     input  logic        CLK,
     input  logic        RST_N,
