@@ -131,11 +131,13 @@ xsw2c   rbn   OUTN  P2 P2B VDD VSS ota1_gate
 xsw2d   rtn   cmfb  P2 P2B VDD VSS ota1_gate
 
 * Replica of the sink gate voltage at the output stage's own current, the
-* reference of the feedback in place of vbn. Each PMOS is 1/20 of an output
-* device, so the pair feeds one sink unit the current of a sink unit.
-xmrepp  vrep  d1p   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xmrepn  vrep  d1n   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xmrep   vrep  vrep  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reference of the feedback in place of vbn. A narrow PMOS carries far more
+* current per um than the 11 um output device; at L=1 the pair carries 0.113
+* of one output's current within 1% at every corner, so the diode is one sink
+* unit widened to W=1.13 to carry it at the sinks' gate voltage.
+xmrepp  vrep  d1p   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrepn  vrep  d1n   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrep   vrep  vrep  VSS   VSS sky130_fd_pr__nfet_01v8 w=1.13 l=2 ad=0.33 as=0.33 pd=2.84 ps=2.84
 
 * Preset of the feedback node to vrep through reset, so that each conversion
 * starts with the sinks at their settled bias. Smallest gate, since the node
