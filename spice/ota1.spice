@@ -2,7 +2,7 @@
 * ota1.spice    first integrator two-stage fully differential OTA
 * ----------------------------------------------------------------------------
 
-.subckt ota1 VDD VSS INP INN OUTP OUTN VCM IBIAS P1 P1B P2 P2B
+.subckt ota1 VDD VSS INP INN OUTP OUTN VCM IBIAS P1 P1B P2 P2B RST RSTB
 
 * ----------------------------------------------------------------------------
 * Bias mirrors
@@ -117,18 +117,32 @@ xmbn2   foln  gb2   VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0
 xcsnp   OUTP  cmfb  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcsnn   OUTN  cmfb  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* refresh capacitors, charged to VCM - vbn in P1 and shared in P2
+* refresh capacitors, charged to VCM - vrep in P1 and shared in P2
 xcrfp   rtp   rbp   sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xcrfn   rtn   rbn   sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 
 xsw1a   rbp   VCM   P1 P1B VDD VSS ota1_gate
-xsw1b   rtp   vbn   P1 P1B VDD VSS ota1_gate
+xsw1b   rtp   vrep  P1 P1B VDD VSS ota1_gate
 xsw1c   rbn   VCM   P1 P1B VDD VSS ota1_gate
-xsw1d   rtn   vbn   P1 P1B VDD VSS ota1_gate
+xsw1d   rtn   vrep  P1 P1B VDD VSS ota1_gate
 xsw2a   rbp   OUTP  P2 P2B VDD VSS ota1_gate
 xsw2b   rtp   cmfb  P2 P2B VDD VSS ota1_gate
 xsw2c   rbn   OUTN  P2 P2B VDD VSS ota1_gate
 xsw2d   rtn   cmfb  P2 P2B VDD VSS ota1_gate
+
+* Replica of the sink gate voltage at the output stage's own current, the
+* reference of the feedback in place of vbn. A narrow PMOS carries far more
+* current per um than the 11 um output device; at L=1 the pair carries 0.113
+* of one output's current within 1% at every corner, so the diode is one sink
+* unit widened to W=1.13 to carry it at the sinks' gate voltage.
+xmrepp  vrep  d1p   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrepn  vrep  d1n   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrep   vrep  vrep  VSS   VSS sky130_fd_pr__nfet_01v8 w=1.13 l=2 ad=0.33 as=0.33 pd=2.84 ps=2.84
+
+* Preset of the feedback node to vrep through reset, so that each conversion
+* starts with the sinks at their settled bias. Smallest gate, since the node
+* settles in well under a cycle and its release charge moves the outputs.
+xswrst  cmfb  vrep  RST RSTB VDD VSS ota1_gate
 
 .ends ota1
 
