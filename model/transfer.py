@@ -2,6 +2,8 @@
 # transfer.py    incremental transfer of the lorsig ADC
 # ---------------------------------------------------------------------------
 
+import math
+
 VREF = 0.9
 CYCLES = 256
 RESET_CYCLES = 2
@@ -37,3 +39,23 @@ def volts_to_code(volts):
 
 def word_to_code(word, vref=VREF):
     return volts_to_code(word_to_volts(word, vref))
+
+
+def residue_to_volts(bits, x2, cycles, vref=VREF):
+    """Input of `cycles` integrating cycles from their decisions and the final x2, with no quantization error.
+
+    x2 is the state of the 0.5 loop; the circuit's x2' is 0.4 x2.
+    """
+    bits = list(bits)
+    if cycles < 2 or len(bits) != cycles:
+        raise ValueError(f"{len(bits)} decisions for {cycles} cycles")
+    if any(bit not in (0, 1) for bit in bits):
+        raise ValueError("decisions must be 0 or 1")
+    if not math.isfinite(x2):
+        raise ValueError("x2 is not finite")
+    n = cycles
+    v = [2 * bit - 1 for bit in bits]
+
+    # x2[N] = u N (N - 1) / 8 - (VREF / 4) sum v[k] (N + 1 - k)
+    feedback = sum(v[k] * (n + 1 - k) for k in range(n))
+    return (x2 + vref / 4 * feedback) * 8 / (n * (n - 1))

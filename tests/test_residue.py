@@ -1,0 +1,110 @@
+# ---------------------------------------------------------------------------
+# test_residue.py    input read from the decisions and the final x2
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy
+import pytest
+
+from model import loop, transfer
+
+
+def run_loop(volts, cycles):
+    """Decisions and final states of the 0.5 loop from reset."""
+    x1, x2 = 0.0, 0.0
+    bits = []
+    for _ in range(cycles):
+        v = 1 if x2 > 0 else -1
+        x1, x2 = x1 + 0.5 * (volts - v * transfer.VREF), x2 + 0.5 * (x1 - v * transfer.VREF)
+        bits.append((1 + v) // 2)
+    return bits, x1, x2
+
+
+def run_scaled_loop(volts, cycles):
+    """The same loop with the circuit's scaled states, x1' = 0.5 x1 and x2' = 0.4 x2."""
+    x1, x2 = 0.0, 0.0
+    bits = []
+    for _ in range(cycles):
+        v = 1 if x2 > 0 else -1
+        x1, x2 = x1 + 0.25 * (volts - v * transfer.VREF), x2 + 0.4 * x1 - 0.2 * v * transfer.VREF
+        bits.append((1 + v) // 2)
+    return bits, x1, x2
+
+
+# ---------------------------------------------------------------------------
+# Known answers
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cycles", [64, 256])
+@pytest.mark.parametrize("volts", [-0.6, -0.0123, 0.0, 0.00071, 0.3, 0.6])
+def test_recovers_the_input(volts, cycles):
+    bits, _, x2 = run_loop(volts, cycles)
+    assert transfer.residue_to_volts(bits, x2, cycles) == pytest.approx(volts, abs=1e-6)
+
+
+@pytest.mark.parametrize("cycles", [64, 256])
+def test_scaled_states_read_the_same(cycles):
+    bits, _, x2_scaled = run_scaled_loop(-4.2e-3, cycles)
+    assert bits == run_loop(-4.2e-3, cycles)[0]
+    assert transfer.residue_to_volts(bits, x2_scaled / 0.4, cycles) == pytest.approx(-4.2e-3, abs=1e-6)
+
+
+def test_loop_model_gives_the_same_word():
+    for volts in (-0.45, 0.0, 0.2):
+        bits, _, _ = run_loop(volts, transfer.CYCLES)
+        assert transfer.decimate(bits) == loop.dc_words([volts])[0]
+
+
+def test_full_length_is_the_word_plus_the_residue():
+    for volts in (-0.5, 0.00123, 0.41):
+        bits, _, x2 = run_loop(volts, transfer.CYCLES)
+        word = transfer.word_to_volts(transfer.decimate(bits)) + x2 / 8160
+        assert transfer.residue_to_volts(bits, x2, transfer.CYCLES) == pytest.approx(word, abs=1e-12)
+        assert transfer.residue_to_volts(bits, 0.0, transfer.CYCLES) == pytest.approx(
+            transfer.word_to_volts(transfer.decimate(bits)), abs=1e-12)
+
+
+def test_residue_weight_of_64_cycles():
+    # u = VREF (2 S - 2144) / 2016 + x2 / 504 for N = 64
+    bits, _, x2 = run_loop(0.05, 64)
+    word = sum(bit * (65 - k) for k, bit in enumerate(bits))
+    assert transfer.residue_to_volts(bits, x2, 64) == pytest.approx(
+        transfer.VREF * (2 * word - 2144) / 2016 + x2 / 504, abs=1e-12)
+    assert transfer.residue_to_volts(bits, x2 + 1e-3, 64) - transfer.residue_to_volts(bits, x2, 64) == \
+        pytest.approx(1e-3 / 504, rel=1e-9)
+
+
+def test_cycle_off_by_one_is_wrong():
+    bits, _, x2 = run_loop(0.01, 65)
+    assert abs(transfer.residue_to_volts(bits[:64], x2, 64) - 0.01) > 1e-4
+    assert abs(transfer.residue_to_volts(bits[1:], x2, 64) - 0.01) > 1e-4
+
+
+# ---------------------------------------------------------------------------
+# Bad input
+# ---------------------------------------------------------------------------
+
+def test_refuses_a_wrong_length():
+    bits, _, x2 = run_loop(0.0, 64)
+    with pytest.raises(ValueError):
+        transfer.residue_to_volts(bits[:-1], x2, 64)
+    with pytest.raises(ValueError):
+        transfer.residue_to_volts(bits + [1], x2, 64)
+    with pytest.raises(ValueError):
+        transfer.residue_to_volts([1], 0.0, 1)
+
+
+def test_refuses_a_state_that_is_not_finite():
+    bits, _, _ = run_loop(0.0, 64)
+    for value in (math.nan, math.inf, -math.inf):
+        with pytest.raises(ValueError):
+            transfer.residue_to_volts(bits, value, 64)
+
+
+def test_refuses_decisions_that_are_not_bits():
+    bits, _, x2 = run_loop(0.0, 64)
+    with pytest.raises(ValueError):
+        transfer.residue_to_volts([2] + bits[1:], x2, 64)
+    with pytest.raises(ValueError):
+        transfer.residue_to_volts(numpy.array(bits) * 1.8, x2, 64)
