@@ -26,6 +26,12 @@ STROBE_LEAD = 2e-9
 # decision within 2 mV of zero therefore says nothing about the time step.
 DEAD_BAND = 2e-3
 
+# x2' of the circuit against x2 of the 0.5 loop of the transfer equations
+X2_SCALE = 0.4
+
+# integrating cycles of the offset bench's short sample
+OFFSET_CYCLES = 64
+
 
 class MeasureError(Exception):
     pass
@@ -222,6 +228,61 @@ def clock_period(table, level):
 
 
 # ---------------------------------------------------------------------------
+# Offset from the residue
+# ---------------------------------------------------------------------------
+
+def differential(table, name):
+    """x2 as its own column, or from its x2p and x2n sides."""
+    if name in table:
+        return table[name]
+    return column(table, name + "p") - column(table, name + "n")
+
+
+def residue_read(table, level, cycles, conversion=0):
+    """Input read from the decisions and the final x2' of the first cycles of a conversion.
+
+    conversion counts the falls of RSTINT, one for each conversion. Each
+    decision is BIT in mid-P2, where it is held whichever CLK edge the
+    decimator counts on. x2' is read before the strobe of cycle `cycles`, or
+    before RSTINT rises if the conversion ends first, since RST then clears
+    the integrators ahead of that strobe.
+    """
+    time = column(table, "time")
+    rstint = column(table, "rstint")
+    releases = crossings(time, rstint, level, "fall")
+    if not -len(releases) <= conversion < len(releases):
+        raise MeasureError(f"RSTINT falls {len(releases)} times, so there is no conversion {conversion}")
+    release = releases[conversion]
+    period = clock_period(table, level)
+
+    # decisions in mid-P2
+    falls = crossings(time, column(table, "clk"), level, "fall")
+    falls = falls[falls > release][:cycles]
+    if len(falls) < cycles:
+        raise MeasureError(f"fewer than {cycles} integrating cycles after RSTINT falls")
+    middle = falls + period / 4
+    if numpy.any(at(time, rstint, middle) > level):
+        raise MeasureError(f"RSTINT rises within the first {cycles} integrating cycles")
+    held = at(time, column(table, "bit"), middle)
+    if numpy.any(numpy.abs(held - level) < level / 2):
+        raise MeasureError("BIT is not at a logic level in mid-P2")
+    bits = (held > level).astype(int)
+
+    # final state
+    strobes = crossings(time, column(table, "strobe"), level, "rise")
+    strobes = strobes[(strobes > falls[-1]) & (strobes < falls[-1] + period)]
+    if len(strobes) == 0:
+        raise MeasureError(f"no strobe after integrating cycle {cycles}")
+    ends = crossings(time, rstint, level, "rise")
+    ends = ends[ends > release]
+    read = min(strobes[0], ends[0]) if len(ends) else strobes[0]
+    x2 = float(at(time, differential(table, "x2"), read - STROBE_LEAD))
+
+    volts = transfer.residue_to_volts(bits, x2 / X2_SCALE, cycles)
+    return volts, bits, x2
+
+
+# ---------------------------------------------------------------------------
 # Power-up
 # ---------------------------------------------------------------------------
 
@@ -290,10 +351,10 @@ def run_dc_transfer(arguments, table, level):
 
 
 def run_offset(arguments, table, level):
-    done, read = words(table, level)
-    if len(read) != 1:
-        raise MeasureError(f"{len(read)} words, not one")
-    show("offset_mv", transfer.word_to_volts(read[0]) * 1e3)
+    volts, bits, x2 = residue_read(table, level, arguments.cycles)
+    ones = int(numpy.sum(bits))
+    print(f"* {arguments.cycles} cycles, {ones} ones, x2' {x2 * 1e3:+.3f} mV")
+    show("offset_mv", volts * 1e3)
 
 
 def run_convert(arguments, table, level):
@@ -334,6 +395,7 @@ def main(argv=None):
     parser.add_argument("--inputs", default="-0.6,0,0.6")
     parser.add_argument("--input", type=float, default=0.3)
     parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--cycles", type=int, default=OFFSET_CYCLES)
     parser.add_argument("--file", default=None)
     arguments = parser.parse_args(argv)
 
