@@ -26,7 +26,8 @@ STROBE_LEAD = 2e-9
 # decision within 2 mV of zero therefore says nothing about the time step.
 DEAD_BAND = 2e-3
 
-# x2' of the circuit against x2 of the 0.5 loop of the transfer equations
+# x1' and x2' of the circuit against the states of the 0.5 loop
+X1_SCALE = 0.5
 X2_SCALE = 0.4
 
 # integrating cycles of the offset bench's short sample
@@ -232,20 +233,19 @@ def clock_period(table, level):
 # ---------------------------------------------------------------------------
 
 def differential(table, name):
-    """x2 as its own column, or from its x2p and x2n sides."""
+    """A state as its own column, or from its two sides (x2p and x2n)."""
     if name in table:
         return table[name]
     return column(table, name + "p") - column(table, name + "n")
 
 
 def residue_read(table, level, cycles, conversion=0):
-    """Input read from the decisions and the final x2' of the first cycles of a conversion.
+    """Input read from the decisions and states of the first cycles of a conversion.
 
-    conversion counts the falls of RSTINT, one for each conversion. Each
-    decision is BIT in mid-P2, where it is held whichever CLK edge the
-    decimator counts on. x2' is read before the strobe of cycle `cycles`, or
-    before RSTINT rises if the conversion ends first, since RST then clears
-    the integrators ahead of that strobe.
+    conversion counts the falls of RSTINT, one for each conversion. Returns
+    the input with the reset's start states removed, the reading of a whole
+    conversion with them (less its quantization error), the decisions, the
+    final x2' and the start states x1' and x2'.
     """
     time = column(table, "time")
     rstint = column(table, "rstint")
@@ -255,7 +255,7 @@ def residue_read(table, level, cycles, conversion=0):
     release = releases[conversion]
     period = clock_period(table, level)
 
-    # decisions in mid-P2
+    # Decisions in mid-P2, where BIT is held whichever CLK edge the decimator counts on
     falls = crossings(time, column(table, "clk"), level, "fall")
     falls = falls[falls > release][:cycles]
     if len(falls) < cycles:
@@ -268,18 +268,34 @@ def residue_read(table, level, cycles, conversion=0):
         raise MeasureError("BIT is not at a logic level in mid-P2")
     bits = (held > level).astype(int)
 
-    # final state
+    # Start states, read at the end of the first P1. The release of RST kicks
+    # both integrators by tens of mV, and x1' settles only after some 300 ns.
+    if falls[0] - release > period:
+        raise MeasureError("the first integrating cycle has no P2 after RSTINT falls")
+    x1 = differential(table, "x1")
+    x2 = differential(table, "x2")
+    start = (float(at(time, x1, falls[0] - STROBE_LEAD)), float(at(time, x2, falls[0] - STROBE_LEAD)))
+
+    # Final x2', before the strobe of the next cycle, or before RSTINT rises
+    # if the conversion ends first, since RST then clears the integrators
     strobes = crossings(time, column(table, "strobe"), level, "rise")
     strobes = strobes[(strobes > falls[-1]) & (strobes < falls[-1] + period)]
     if len(strobes) == 0:
         raise MeasureError(f"no strobe after integrating cycle {cycles}")
     ends = crossings(time, rstint, level, "rise")
     ends = ends[ends > release]
-    read = min(strobes[0], ends[0]) if len(ends) else strobes[0]
-    x2 = float(at(time, differential(table, "x2"), read - STROBE_LEAD))
+    final = min(strobes[0], ends[0]) if len(ends) else strobes[0]
+    x2_final = float(at(time, x2, final - STROBE_LEAD))
 
-    volts = transfer.residue_to_volts(bits, x2 / X2_SCALE, cycles)
-    return volts, bits, x2
+    loop_start = (start[0] / X1_SCALE, start[1] / X2_SCALE)
+    volts = transfer.residue_to_volts(bits, x2_final / X2_SCALE, cycles, loop_start)
+    return {
+        "input": volts,
+        "conversion": volts + transfer.start_error(loop_start),
+        "bits": bits,
+        "x2": x2_final,
+        "start": start,
+    }
 
 
 # ---------------------------------------------------------------------------
@@ -351,10 +367,12 @@ def run_dc_transfer(arguments, table, level):
 
 
 def run_offset(arguments, table, level):
-    volts, bits, x2 = residue_read(table, level, arguments.cycles)
-    ones = int(numpy.sum(bits))
-    print(f"* {arguments.cycles} cycles, {ones} ones, x2' {x2 * 1e3:+.3f} mV")
-    show("offset_mv", volts * 1e3)
+    read = residue_read(table, level, arguments.cycles)
+    x1_start, x2_start = read["start"]
+    print(f"* {arguments.cycles} cycles, {int(numpy.sum(read['bits']))} ones, final x2' {read['x2'] * 1e3:+.3f} mV")
+    print(f"* start x1' {x1_start * 1e3:+.3f} mV, x2' {x2_start * 1e3:+.3f} mV;"
+          f" input alone {read['input'] * 1e3:+.4f} mV")
+    show("offset_mv", read["conversion"] * 1e3)
 
 
 def run_convert(arguments, table, level):

@@ -1,4 +1,4 @@
-lorsig offset: one conversion at 0 V, decimator co-simulated
+lorsig offset: 64 integrating cycles at 0 V, decimator co-simulated
 
 * ----------------------------------------------------------------------------
 * Bench
@@ -11,7 +11,9 @@ lorsig offset: one conversion at 0 V, decimator co-simulated
 .param n1 = {holdoff}
 * START falls in the hold-off's last cycles, since RST_N's release passes two
 * synchronizer flops first, and starts the conversion at the first idle edge.
-.csparam tstop = {(n1 + 262) * tclk}
+* RSTINT falls 4.5 cycles after the hold-off, and the run ends a cycle and a
+* half after the strobe of integrating cycle 64, which reads the final x2'.
+.csparam tstop = {(n1 + 70) * tclk}
 
 VSTART start_s 0 pwl(0 0
 + {n1 * tclk} 0 {n1 * tclk + tedge} {vdd} {(n1 + 1) * tclk} {vdd} {(n1 + 1) * tclk + tedge} 0)
@@ -33,7 +35,7 @@ set num_threads=1
 * ngspice drops trtol to 1 when XSPICE devices are present, which triples the
 * timepoints; the co-simulated logic needs no tighter step than the analog core.
 set xtrtol=7
-save clk bit rstint done d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 xmod.strobe
+save clk bit rstint xmod.strobe xmod.x1p xmod.x1n xmod.x2p xmod.x2n
 * The strobe aid's window, narrowed to the first strobe's delay
 * (bench/strobe_aid.spice): run to just past that strobe, measure it, place
 * nine corners from 3 ns before to 5 ns after it in the repeated window, and
@@ -57,13 +59,12 @@ alter @vstep[pwl] = aid
 delete all
 resume
 
-let word = (v(d0) gt 0.8) + 2 * (v(d1) gt 0.8) + 4 * (v(d2) gt 0.8) + 8 * (v(d3) gt 0.8)
-+ + 16 * (v(d4) gt 0.8) + 32 * (v(d5) gt 0.8) + 64 * (v(d6) gt 0.8) + 128 * (v(d7) gt 0.8)
-+ + 256 * (v(d8) gt 0.8) + 512 * (v(d9) gt 0.8) + 1024 * (v(d10) gt 0.8) + 2048 * (v(d11) gt 0.8)
-+ + 4096 * (v(d12) gt 0.8) + 8192 * (v(d13) gt 0.8) + 16384 * (v(d14) gt 0.8) + 32768 * (v(d15) gt 0.8)
+let x1 = v(xmod.x1p) - v(xmod.x1n)
+let x2 = v(xmod.x2p) - v(xmod.x2n)
+let strobe = v(xmod.strobe)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(clk) v(bit) v(rstint) v(done) word
+wrdata waves.txt v(clk) v(bit) v(rstint) x1 x2 strobe
 rusage all
 .endc
 .end

@@ -41,21 +41,31 @@ def word_to_code(word, vref=VREF):
     return volts_to_code(word_to_volts(word, vref))
 
 
-def residue_to_volts(bits, x2, cycles, vref=VREF):
+def residue_to_volts(bits, x2, cycles, start=(0.0, 0.0), vref=VREF):
     """Input of `cycles` integrating cycles from their decisions and the final x2, with no quantization error.
 
-    x2 is the state of the 0.5 loop; the circuit's x2' is 0.4 x2.
+    x1 and x2 are the states of the 0.5 loop (the circuit's x1' is 0.5 x1 and
+    x2' is 0.4 x2), and start holds both at the first decision.
     """
     bits = list(bits)
     if cycles < 2 or len(bits) != cycles:
         raise ValueError(f"{len(bits)} decisions for {cycles} cycles")
     if any(bit not in (0, 1) for bit in bits):
         raise ValueError("decisions must be 0 or 1")
-    if not math.isfinite(x2):
-        raise ValueError("x2 is not finite")
+    x1_start, x2_start = start
+    if not all(math.isfinite(value) for value in (x2, x1_start, x2_start)):
+        raise ValueError("a state is not finite")
     n = cycles
     v = [2 * bit - 1 for bit in bits]
 
-    # x2[N] = u N (N - 1) / 8 - (VREF / 4) sum v[k] (N + 1 - k)
+    # x2[N] = x2[0] + N x1[0] / 2 + u N (N - 1) / 8 - (VREF / 4) sum v[k] (N + 1 - k)
     feedback = sum(v[k] * (n + 1 - k) for k in range(n))
-    return (x2 + vref / 4 * feedback) * 8 / (n * (n - 1))
+    return (x2 - x2_start - n / 2 * x1_start + vref / 4 * feedback) * 8 / (n * (n - 1))
+
+
+def start_error(start, cycles=CYCLES):
+    """Error that states left by the reset add to the input read from a conversion."""
+    x1_start, x2_start = start
+    if not (math.isfinite(x1_start) and math.isfinite(x2_start)):
+        raise ValueError("a state is not finite")
+    return (x2_start + cycles / 2 * x1_start) * 8 / (cycles * (cycles - 1))

@@ -371,51 +371,62 @@ def steps(grid, times, values, start=0.0):
     return numpy.where(index >= 0, numpy.asarray(values, dtype=float)[numpy.clip(index, 0, None)], start)
 
 
-def scaled_loop(volts, cycles):
-    """Decisions and x2' after each cycle of the circuit's scaled loop from reset."""
-    x1, x2 = 0.0, 0.0
+def scaled_loop(volts, cycles, start=(0.0, 0.0)):
+    """Decisions and states after each cycle of the circuit's scaled loop."""
+    x1, x2 = start
     bits, states = [], []
     for _ in range(cycles):
         v = 1 if x2 > 0 else -1
         x1, x2 = x1 + 0.25 * (volts - v * transfer.VREF), x2 + 0.4 * x1 - 0.2 * v * transfer.VREF
         bits.append((1 + v) // 2)
-        states.append(x2)
+        states.append((x1, x2))
     return bits, states
 
 
-def residue_waves(inputs, cycles=transfer.CYCLES, lead=4, release=3e-9, split=False):
+# x1' and x2' where the reset leaves them, and the kick of its release
+START = (1.5e-3, 0.05e-3)
+KICK = (37e-3, 3.2e-3)
+
+
+def residue_waves(inputs, cycles=transfer.CYCLES, lead=4, release=3e-9, split=False, start=START):
     """Conversions at the given inputs, each two reset cycles and `cycles` integrating ones.
 
     RSTINT falls and rises `release` after a rising CLK edge, STROBE rises
-    15 ns and BIT changes 20 ns after it, and x2' takes its next value in
-    mid-P2 and returns to zero once RSTINT has risen.
+    15 ns and BIT changes 20 ns after it. The states kick when RSTINT falls,
+    settle to their start values 200 ns later, take their next values in
+    mid-P2, and return to zero once RSTINT has risen.
     """
     gap = transfer.RESET_CYCLES + cycles + 2
     total = lead + gap * len(inputs) + 2
     edges = numpy.arange(total) * PERIOD
     offsets = [0.0, 0.5e-9, 1.0e-9, 15e-9, 20e-9, PERIOD / 2, PERIOD / 2 + 0.5e-9,
                PERIOD / 2 + 1e-9, PERIOD / 2 + 15e-9, PERIOD / 2 + 100e-9]
-    offsets += [release, 5e-9 + release, PERIOD / 4, 3 * PERIOD / 4]
+    offsets += [release, 5e-9 + release, 200e-9 + release, PERIOD / 4, 3 * PERIOD / 4]
     grid = numpy.unique(numpy.concatenate([edges + offset + shift for offset in offsets
                                            for shift in (-0.25e-9, 0.25e-9)]))
     grid = grid[grid >= 0]
 
     rstint_times, rstint_values = [0.0], [VDD]
     bit_times, bit_values = [0.0], [0.0]
-    x2_times, x2_values = [0.0], [0.0]
+    state_times, x1_values, x2_values = [0.0], [0.0], [0.0]
     for number, volts in enumerate(inputs):
         first = lead + transfer.RESET_CYCLES + number * gap
-        bits, states = scaled_loop(volts, cycles)
-        rstint_times += [first * PERIOD + release, (first + cycles) * PERIOD + release]
+        bits, states = scaled_loop(volts, cycles, start)
+        begin = first * PERIOD + release
+        rstint_times += [begin, (first + cycles) * PERIOD + release]
         rstint_values += [0.0, VDD]
         bit_times += list((first + numpy.arange(cycles)) * PERIOD + 20e-9)
         bit_values += [VDD * bit for bit in bits]
-        x2_times += list((first + numpy.arange(cycles)) * PERIOD + PERIOD / 2 + 100e-9)
-        x2_values += states
-        x2_times.append((first + cycles) * PERIOD + release + 5e-9)
+        state_times += [begin, begin + 200e-9]
+        x1_values += [KICK[0], start[0]]
+        x2_values += [KICK[1], start[1]]
+        state_times += list((first + numpy.arange(cycles)) * PERIOD + PERIOD / 2 + 100e-9)
+        x1_values += [state[0] for state in states]
+        x2_values += [state[1] for state in states]
+        state_times.append((first + cycles) * PERIOD + release + 5e-9)
+        x1_values.append(0.0)
         x2_values.append(0.0)
 
-    x2 = steps(grid, x2_times, x2_values)
     table = {
         "time": grid,
         "clk": square(grid, PERIOD, edge=1e-9),
@@ -423,87 +434,115 @@ def residue_waves(inputs, cycles=transfer.CYCLES, lead=4, release=3e-9, split=Fa
         "rstint": steps(grid, rstint_times, rstint_values),
         "strobe": square(grid - 15e-9, PERIOD, edge=1e-9),
     }
-    if split:
-        table["x2p"] = 0.9 + x2 / 2
-        table["x2n"] = 0.9 - x2 / 2
-    else:
-        table["x2"] = x2
+    for name, values in (("x1", x1_values), ("x2", x2_values)):
+        state = steps(grid, state_times, values)
+        if split:
+            table[name + "p"] = 0.9 + state / 2
+            table[name + "n"] = 0.9 - state / 2
+        else:
+            table[name] = state
     return table
+
+
+def whole_reading(volts, start=START):
+    """What a whole conversion from the start states reads, less its quantization error."""
+    return volts + transfer.start_error((start[0] / 0.5, start[1] / 0.4))
+
+
+def residue(table, cycles=64, conversion=0):
+    return measure.residue_read(table, VDD / 2, cycles, conversion)
 
 
 def test_residue_reads_the_input_of_64_cycles():
     for volts in (2.345e-3, -3.1e-3, 0.25):
         table = residue_waves([volts], cycles=70)
-        read, bits, x2 = measure.residue_read(table, VDD / 2, 64)
-        assert read == pytest.approx(volts, abs=1e-6)
-        expected_bits, states = scaled_loop(volts, 64)
-        assert list(bits) == expected_bits
-        assert x2 == pytest.approx(states[-1], abs=1e-9)
+        read = residue(table)
+        assert read["input"] == pytest.approx(volts, abs=1e-6)
+        assert read["conversion"] == pytest.approx(whole_reading(volts), abs=1e-6)
+        expected_bits, states = scaled_loop(volts, 64, START)
+        assert list(read["bits"]) == expected_bits
+        assert read["x2"] == pytest.approx(states[-1][1], abs=1e-9)
+        assert read["start"] == pytest.approx(START, abs=1e-9)
+
+
+def test_residue_start_states_move_the_whole_reading():
+    assert whole_reading(0.0) == pytest.approx(4 * 3e-3 / 255 + 8 * 0.125e-3 / (256 * 255))
+    for start in ((3e-3, 0.0), (-3e-3, 0.0), (0.0, 0.0)):
+        read = residue(residue_waves([1e-3], cycles=66, start=start))
+        assert read["input"] == pytest.approx(1e-3, abs=1e-6)
+        assert read["conversion"] == pytest.approx(whole_reading(1e-3, start), abs=1e-6)
 
 
 def test_residue_of_a_whole_conversion_is_read_before_the_reset():
     for volts in (-0.41, 1.7e-3):
         table = residue_waves([volts])
-        read, bits, _ = measure.residue_read(table, VDD / 2, transfer.CYCLES)
-        assert read == pytest.approx(volts, abs=1e-6)
-        assert abs(transfer.word_to_volts(transfer.decimate(bits)) - read) > 1e-6
-        assert measure.residue_read(table, VDD / 2, 64)[0] == pytest.approx(volts, abs=1e-6)
+        read = residue(table, transfer.CYCLES)
+        assert read["input"] == pytest.approx(volts, abs=1e-6)
+        word = transfer.word_to_volts(transfer.decimate(read["bits"]))
+        assert read["conversion"] == pytest.approx(word + read["x2"] / 0.4 / 8160, abs=1e-9)
+        assert abs(word - read["conversion"]) > 1e-6
+        assert residue(table)["conversion"] == pytest.approx(read["conversion"], abs=1e-6)
 
 
 def test_residue_release_before_or_after_the_edge():
     for release in (-2e-9, 3e-9, 9e-9):
         table = residue_waves([-1.2e-3], cycles=66, release=release)
-        assert measure.residue_read(table, VDD / 2, 64)[0] == pytest.approx(-1.2e-3, abs=1e-6)
+        assert residue(table)["input"] == pytest.approx(-1.2e-3, abs=1e-6)
 
 
-def test_residue_from_both_sides_of_x2():
+def test_residue_from_both_sides_of_the_states():
     table = residue_waves([4e-3], cycles=66, split=True)
-    assert measure.residue_read(table, VDD / 2, 64)[0] == pytest.approx(4e-3, abs=1e-6)
+    assert residue(table)["input"] == pytest.approx(4e-3, abs=1e-6)
     table["x2p"], table["x2n"] = table["x2n"], table["x2p"]
-    read = measure.residue_read(table, VDD / 2, 64)[0]
-    assert abs(read - 4e-3) > 10e-6
+    assert abs(residue(table)["input"] - 4e-3) > 10e-6
+    table = residue_waves([4e-3], cycles=66, split=True)
+    table["x1p"], table["x1n"] = table["x1n"], table["x1p"]
+    assert abs(residue(table)["input"] - 4e-3) > 10e-6
 
 
 def test_residue_sees_a_factor_of_two_and_a_swapped_bit():
-    table = residue_waves([4e-3], cycles=66)
-    table["x2"] = 2 * table["x2"]
-    assert abs(measure.residue_read(table, VDD / 2, 64)[0] - 4e-3) > 10e-6
+    for name in ("x1", "x2"):
+        table = residue_waves([4e-3], cycles=66)
+        table[name] = 2 * table[name]
+        assert abs(residue(table)["input"] - 4e-3) > 10e-6
     table = residue_waves([4e-3], cycles=66)
     table["bit"] = VDD - table["bit"]
-    assert abs(measure.residue_read(table, VDD / 2, 64)[0] - 4e-3) > 1e-3
+    assert abs(residue(table)["input"] - 4e-3) > 1e-3
 
 
 def test_residue_picks_the_conversion_asked_for():
     for inputs in ([-2e-3, 5e-3], [5e-3, -2e-3]):
         table = residue_waves(inputs, cycles=66)
-        assert measure.residue_read(table, VDD / 2, 64, 0)[0] == pytest.approx(inputs[0], abs=1e-6)
-        assert measure.residue_read(table, VDD / 2, 64, 1)[0] == pytest.approx(inputs[1], abs=1e-6)
-        assert measure.residue_read(table, VDD / 2, 64, -1)[0] == pytest.approx(inputs[1], abs=1e-6)
+        assert residue(table, 64, 0)["input"] == pytest.approx(inputs[0], abs=1e-6)
+        assert residue(table, 64, 1)["input"] == pytest.approx(inputs[1], abs=1e-6)
+        assert residue(table, 64, -1)["input"] == pytest.approx(inputs[1], abs=1e-6)
         with pytest.raises(measure.MeasureError):
-            measure.residue_read(table, VDD / 2, 64, 2)
+            residue(table, 64, 2)
 
 
 def test_residue_refuses_too_few_cycles():
     table = residue_waves([1e-3], cycles=40)
     with pytest.raises(measure.MeasureError):
-        measure.residue_read(table, VDD / 2, 64)
+        residue(table)
     table = residue_waves([1e-3], cycles=70)
     cut = table["time"] < (6 + 64) * PERIOD + 5e-9
-    assert measure.residue_read({name: value[cut] for name, value in table.items()}, VDD / 2, 63)
+    short = {name: value[cut] for name, value in table.items()}
+    assert residue(short, 63)
     with pytest.raises(measure.MeasureError):
-        measure.residue_read({name: value[cut] for name, value in table.items()}, VDD / 2, 64)
+        residue(short)
 
 
 def test_residue_refuses_a_missing_column():
-    for name in ("clk", "bit", "rstint", "strobe", "x2"):
+    for name in ("clk", "bit", "rstint", "strobe", "x1", "x2"):
         table = residue_waves([1e-3], cycles=66)
         del table[name]
         with pytest.raises(measure.MeasureError):
-            measure.residue_read(table, VDD / 2, 64)
-    table = residue_waves([1e-3], cycles=66, split=True)
-    del table["x2n"]
-    with pytest.raises(measure.MeasureError):
-        measure.residue_read(table, VDD / 2, 64)
+            residue(table)
+    for name in ("x1n", "x2p"):
+        table = residue_waves([1e-3], cycles=66, split=True)
+        del table[name]
+        with pytest.raises(measure.MeasureError):
+            residue(table)
 
 
 def test_residue_refuses_a_bit_between_levels():
@@ -511,7 +550,7 @@ def test_residue_refuses_a_bit_between_levels():
     middle = (table["time"] > 30 * PERIOD) & (table["time"] < 31 * PERIOD)
     table["bit"][middle] = VDD / 2 + 0.1
     with pytest.raises(measure.MeasureError):
-        measure.residue_read(table, VDD / 2, 64)
+        residue(table)
 
 
 def test_offset_command(tmp_path, capsys):
@@ -519,7 +558,7 @@ def test_offset_command(tmp_path, capsys):
     assert measure.main(["offset", "--vdd", "1.8", "--file", str(tmp_path / "waves.txt")]) == 0
     out = capsys.readouterr().out
     assert out.count("offset_mv = ") == 1
-    assert "offset_mv = -2.5" in out
+    assert f"offset_mv = {whole_reading(-2.5e-3) * 1e3:.6g}" in out
 
 
 def test_offset_command_fails_on_bad_input(tmp_path):

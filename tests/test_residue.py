@@ -10,9 +10,9 @@ import pytest
 from model import loop, transfer
 
 
-def run_loop(volts, cycles):
-    """Decisions and final states of the 0.5 loop from reset."""
-    x1, x2 = 0.0, 0.0
+def run_loop(volts, cycles, start=(0.0, 0.0)):
+    """Decisions and final states of the 0.5 loop from the given states."""
+    x1, x2 = start
     bits = []
     for _ in range(cycles):
         v = 1 if x2 > 0 else -1
@@ -82,6 +82,37 @@ def test_cycle_off_by_one_is_wrong():
 
 
 # ---------------------------------------------------------------------------
+# States left by the reset
+# ---------------------------------------------------------------------------
+
+START = (3.2e-3, 8.1e-3)
+
+
+@pytest.mark.parametrize("cycles", [64, 256])
+def test_start_states_are_removed(cycles):
+    bits, _, x2 = run_loop(0.7e-3, cycles, START)
+    assert transfer.residue_to_volts(bits, x2, cycles, START) == pytest.approx(0.7e-3, abs=1e-6)
+    assert transfer.residue_to_volts(bits, x2, cycles) == pytest.approx(
+        0.7e-3 + transfer.start_error(START, cycles), abs=1e-9)
+
+
+def test_start_error_weights():
+    assert transfer.start_error((1e-3, 0.0), 64) == pytest.approx(4e-3 / 63)
+    assert transfer.start_error((0.0, 1e-3), 64) == pytest.approx(8e-3 / (64 * 63))
+    assert transfer.start_error((1e-3, 0.0)) == pytest.approx(4e-3 / 255)
+    assert transfer.start_error((-1e-3, 0.0)) == pytest.approx(-4e-3 / 255)
+
+
+def test_short_read_predicts_the_whole_conversion():
+    for volts in (-2.9e-3, 0.0, 1.3e-3):
+        bits, _, x2 = run_loop(volts, 64, START)
+        short = transfer.residue_to_volts(bits, x2, 64, START) + transfer.start_error(START)
+        bits, _, x2 = run_loop(volts, transfer.CYCLES, START)
+        whole = transfer.word_to_volts(transfer.decimate(bits)) + x2 / 8160
+        assert short == pytest.approx(whole, abs=1e-9)
+
+
+# ---------------------------------------------------------------------------
 # Bad input
 # ---------------------------------------------------------------------------
 
@@ -100,6 +131,12 @@ def test_refuses_a_state_that_is_not_finite():
     for value in (math.nan, math.inf, -math.inf):
         with pytest.raises(ValueError):
             transfer.residue_to_volts(bits, value, 64)
+        with pytest.raises(ValueError):
+            transfer.residue_to_volts(bits, 0.0, 64, (value, 0.0))
+        with pytest.raises(ValueError):
+            transfer.residue_to_volts(bits, 0.0, 64, (0.0, value))
+        with pytest.raises(ValueError):
+            transfer.start_error((0.0, value))
 
 
 def test_refuses_decisions_that_are_not_bits():
