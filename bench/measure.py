@@ -240,12 +240,13 @@ def differential(table, name):
 
 
 def residue_read(table, level, cycles, conversion=0):
-    """Input read from the decisions and states of the first cycles of a conversion.
+    """Offsets of the loop, and the reading of a whole conversion, from the first cycles of a conversion.
 
-    conversion counts the falls of RSTINT, one for each conversion. Returns
-    the input with the reset's start states removed, the reading of a whole
-    conversion with them (less its quantization error), the decisions, the
-    final x2' and the start states x1' and x2'.
+    conversion counts the falls of RSTINT, one for each conversion. The
+    result holds the first integrator's input (input), the second's step
+    error in x2' (step_error), the reading of a whole conversion less its
+    quantization error (conversion), the x2 read of these cycles alone from
+    zero states (residue), the decisions, the final x2' and the start states.
     """
     time = column(table, "time")
     rstint = column(table, "rstint")
@@ -260,6 +261,8 @@ def residue_read(table, level, cycles, conversion=0):
     falls = falls[falls > release][:cycles]
     if len(falls) < cycles:
         raise MeasureError(f"fewer than {cycles} integrating cycles after RSTINT falls")
+    if falls[0] - release > period:
+        raise MeasureError("the first integrating cycle has no P2 after RSTINT falls")
     middle = falls + period / 4
     if numpy.any(at(time, rstint, middle) > level):
         raise MeasureError(f"RSTINT rises within the first {cycles} integrating cycles")
@@ -268,13 +271,13 @@ def residue_read(table, level, cycles, conversion=0):
         raise MeasureError("BIT is not at a logic level in mid-P2")
     bits = (held > level).astype(int)
 
-    # Start states, read at the end of the first P1. The release of RST kicks
-    # both integrators by tens of mV, and x1' settles only after some 300 ns.
-    if falls[0] - release > period:
-        raise MeasureError("the first integrating cycle has no P2 after RSTINT falls")
+    # x1' moves by several mV within each P1 and settles before P1 ends, and
+    # the release of RST kicks both states by tens of mV, so x1' is always
+    # read at the end of P1.
     x1 = differential(table, "x1")
     x2 = differential(table, "x2")
     start = (float(at(time, x1, falls[0] - STROBE_LEAD)), float(at(time, x2, falls[0] - STROBE_LEAD)))
+    x1_last = float(at(time, x1, falls[-1] - STROBE_LEAD))
 
     # Final x2', before the strobe of the next cycle, or before RSTINT rises
     # if the conversion ends first, since RST then clears the integrators
@@ -288,10 +291,13 @@ def residue_read(table, level, cycles, conversion=0):
     x2_final = float(at(time, x2, final - STROBE_LEAD))
 
     loop_start = (start[0] / X1_SCALE, start[1] / X2_SCALE)
-    volts = transfer.residue_to_volts(bits, x2_final / X2_SCALE, cycles, loop_start)
+    volts, step_error = transfer.loop_offsets(
+        bits, (loop_start[0], x1_last / X1_SCALE), (loop_start[1], x2_final / X2_SCALE))
     return {
         "input": volts,
-        "conversion": volts + transfer.start_error(loop_start),
+        "step_error": step_error * X2_SCALE,
+        "conversion": transfer.conversion_reading(volts, step_error, loop_start),
+        "residue": transfer.residue_to_volts(bits, x2_final / X2_SCALE, cycles),
         "bits": bits,
         "x2": x2_final,
         "start": start,
@@ -369,9 +375,10 @@ def run_dc_transfer(arguments, table, level):
 def run_offset(arguments, table, level):
     read = residue_read(table, level, arguments.cycles)
     x1_start, x2_start = read["start"]
-    print(f"* {arguments.cycles} cycles, {int(numpy.sum(read['bits']))} ones, final x2' {read['x2'] * 1e3:+.3f} mV")
-    print(f"* start x1' {x1_start * 1e3:+.3f} mV, x2' {x2_start * 1e3:+.3f} mV;"
-          f" input alone {read['input'] * 1e3:+.4f} mV")
+    print(f"* {arguments.cycles} cycles, {int(numpy.sum(read['bits']))} ones, final x2' {read['x2'] * 1e3:+.3f} mV,"
+          f" start x1' {x1_start * 1e3:+.3f} mV and x2' {x2_start * 1e3:+.3f} mV")
+    print(f"* integrator 1 input {read['input'] * 1e3:+.4f} mV, integrator 2 step {read['step_error'] * 1e3:+.4f} mV,"
+          f" x2 read alone {read['residue'] * 1e3:+.4f} mV")
     show("offset_mv", read["conversion"] * 1e3)
 
 

@@ -63,9 +63,36 @@ def residue_to_volts(bits, x2, cycles, start=(0.0, 0.0), vref=VREF):
     return (x2 - x2_start - n / 2 * x1_start + vref / 4 * feedback) * 8 / (n * (n - 1))
 
 
-def start_error(start, cycles=CYCLES):
-    """Error that states left by the reset add to the input read from a conversion."""
-    x1_start, x2_start = start
-    if not (math.isfinite(x1_start) and math.isfinite(x2_start)):
+def loop_offsets(bits, x1, x2, vref=VREF):
+    """Input u of the first integrator and step error e2 of the second over N cycles.
+
+    x1 holds x1[0] and x1[N-1], x2 holds x2[0] and x2[N], both states of the
+    0.5 loop. x1 is taken one cycle short because at the end of a conversion
+    the reset clears it before the P1 of cycle N is over.
+    """
+    bits = list(bits)
+    n = len(bits)
+    if n < 2:
+        raise ValueError(f"{n} decisions are too few")
+    if any(bit not in (0, 1) for bit in bits):
+        raise ValueError("decisions must be 0 or 1")
+    (x1_start, x1_last), (x2_start, x2_final) = x1, x2
+    if not all(math.isfinite(value) for value in (x1_start, x1_last, x2_start, x2_final)):
         raise ValueError("a state is not finite")
-    return (x2_start + cycles / 2 * x1_start) * 8 / (cycles * (cycles - 1))
+    v = [2 * bit - 1 for bit in bits]
+
+    # x1[N-1] = x1[0] + (N - 1) u / 2 - (VREF / 2) sum v[k], k < N - 1
+    u = (2 * (x1_last - x1_start) + vref * sum(v[:-1])) / (n - 1)
+
+    # x2[N] = x2[0] + N x1[0] / 2 + u N (N - 1) / 8 - (VREF / 4) sum v[k] (N + 1 - k) + N e2
+    feedback = sum(v[k] * (n + 1 - k) for k in range(n))
+    e2 = (x2_final - x2_start - n / 2 * x1_start - u * n * (n - 1) / 8 + vref / 4 * feedback) / n
+    return u, e2
+
+
+def conversion_reading(u, e2, start=(0.0, 0.0), cycles=CYCLES):
+    """What a conversion reads, less its quantization error, from the loop's offsets and start states."""
+    x1_start, x2_start = start
+    if not all(math.isfinite(value) for value in (u, e2, x1_start, x2_start)):
+        raise ValueError("an offset or a state is not finite")
+    return u + (x2_start + cycles / 2 * x1_start + cycles * e2) * 8 / (cycles * (cycles - 1))

@@ -371,37 +371,41 @@ def steps(grid, times, values, start=0.0):
     return numpy.where(index >= 0, numpy.asarray(values, dtype=float)[numpy.clip(index, 0, None)], start)
 
 
-def scaled_loop(volts, cycles, start=(0.0, 0.0)):
-    """Decisions and states after each cycle of the circuit's scaled loop."""
+def scaled_loop(volts, cycles, start=(0.0, 0.0), step=0.0):
+    """Decisions and states after each cycle of the circuit's scaled loop, x2' erring by step a cycle."""
     x1, x2 = start
     bits, states = [], []
     for _ in range(cycles):
         v = 1 if x2 > 0 else -1
-        x1, x2 = x1 + 0.25 * (volts - v * transfer.VREF), x2 + 0.4 * x1 - 0.2 * v * transfer.VREF
+        x1, x2 = x1 + 0.25 * (volts - v * transfer.VREF), x2 + 0.4 * x1 - 0.2 * v * transfer.VREF + step
         bits.append((1 + v) // 2)
         states.append((x1, x2))
     return bits, states
 
 
-# x1' and x2' where the reset leaves them, and the kick of its release
+# x1' and x2' where the reset leaves them, the kick of its release, the
+# second integrator's step error, and the move of x1' early in each P1
 START = (1.5e-3, 0.05e-3)
 KICK = (37e-3, 3.2e-3)
+STEP = -7e-3
+P1_MOVE = -6.7e-3
 
 
-def residue_waves(inputs, cycles=transfer.CYCLES, lead=4, release=3e-9, split=False, start=START):
+def residue_waves(inputs, cycles=transfer.CYCLES, lead=4, release=3e-9, split=False, start=START, step=STEP):
     """Conversions at the given inputs, each two reset cycles and `cycles` integrating ones.
 
     RSTINT falls and rises `release` after a rising CLK edge, STROBE rises
     15 ns and BIT changes 20 ns after it. The states kick when RSTINT falls,
     settle to their start values 200 ns later, take their next values in
-    mid-P2, and return to zero once RSTINT has risen.
+    mid-P2, and return to zero once RSTINT has risen. x1' is P1_MOVE off
+    from 10 to 300 ns after each rising CLK edge.
     """
     gap = transfer.RESET_CYCLES + cycles + 2
     total = lead + gap * len(inputs) + 2
     edges = numpy.arange(total) * PERIOD
     offsets = [0.0, 0.5e-9, 1.0e-9, 15e-9, 20e-9, PERIOD / 2, PERIOD / 2 + 0.5e-9,
                PERIOD / 2 + 1e-9, PERIOD / 2 + 15e-9, PERIOD / 2 + 100e-9]
-    offsets += [release, 5e-9 + release, 200e-9 + release, PERIOD / 4, 3 * PERIOD / 4]
+    offsets += [release, 5e-9 + release, 200e-9 + release, 10e-9, 300e-9, PERIOD / 4, 3 * PERIOD / 4]
     grid = numpy.unique(numpy.concatenate([edges + offset + shift for offset in offsets
                                            for shift in (-0.25e-9, 0.25e-9)]))
     grid = grid[grid >= 0]
@@ -411,7 +415,7 @@ def residue_waves(inputs, cycles=transfer.CYCLES, lead=4, release=3e-9, split=Fa
     state_times, x1_values, x2_values = [0.0], [0.0], [0.0]
     for number, volts in enumerate(inputs):
         first = lead + transfer.RESET_CYCLES + number * gap
-        bits, states = scaled_loop(volts, cycles, start)
+        bits, states = scaled_loop(volts, cycles, start, step)
         begin = first * PERIOD + release
         rstint_times += [begin, (first + cycles) * PERIOD + release]
         rstint_values += [0.0, VDD]
@@ -434,8 +438,12 @@ def residue_waves(inputs, cycles=transfer.CYCLES, lead=4, release=3e-9, split=Fa
         "rstint": steps(grid, rstint_times, rstint_values),
         "strobe": square(grid - 15e-9, PERIOD, edge=1e-9),
     }
+    phase = numpy.mod(grid, PERIOD)
+    moving = (phase > 10e-9) & (phase < 300e-9)
     for name, values in (("x1", x1_values), ("x2", x2_values)):
         state = steps(grid, state_times, values)
+        if name == "x1":
+            state = state + numpy.where(moving, P1_MOVE, 0.0)
         if split:
             table[name + "p"] = 0.9 + state / 2
             table[name + "n"] = 0.9 - state / 2
@@ -444,9 +452,9 @@ def residue_waves(inputs, cycles=transfer.CYCLES, lead=4, release=3e-9, split=Fa
     return table
 
 
-def whole_reading(volts, start=START):
+def whole_reading(volts, start=START, step=STEP):
     """What a whole conversion from the start states reads, less its quantization error."""
-    return volts + transfer.start_error((start[0] / 0.5, start[1] / 0.4))
+    return transfer.conversion_reading(volts, step / 0.4, (start[0] / 0.5, start[1] / 0.4))
 
 
 def residue(table, cycles=64, conversion=0):
@@ -458,19 +466,23 @@ def test_residue_reads_the_input_of_64_cycles():
         table = residue_waves([volts], cycles=70)
         read = residue(table)
         assert read["input"] == pytest.approx(volts, abs=1e-6)
+        assert read["step_error"] == pytest.approx(STEP, abs=1e-9)
         assert read["conversion"] == pytest.approx(whole_reading(volts), abs=1e-6)
-        expected_bits, states = scaled_loop(volts, 64, START)
+        expected_bits, states = scaled_loop(volts, 64, START, STEP)
         assert list(read["bits"]) == expected_bits
         assert read["x2"] == pytest.approx(states[-1][1], abs=1e-9)
         assert read["start"] == pytest.approx(START, abs=1e-9)
 
 
-def test_residue_start_states_move_the_whole_reading():
-    assert whole_reading(0.0) == pytest.approx(4 * 3e-3 / 255 + 8 * 0.125e-3 / (256 * 255))
-    for start in ((3e-3, 0.0), (-3e-3, 0.0), (0.0, 0.0)):
-        read = residue(residue_waves([1e-3], cycles=66, start=start))
+def test_residue_start_states_and_step_move_the_whole_reading():
+    assert whole_reading(0.0, step=0.0) == pytest.approx(4 * 3e-3 / 255 + 8 * 0.125e-3 / (256 * 255))
+    assert whole_reading(0.0, (0.0, 0.0), 4e-3) == pytest.approx(8 * 10e-3 / 255)
+    for start, step in (((3e-3, 0.0), 0.0), ((-3e-3, 0.0), 0.0), ((0.0, 0.0), 4e-3), ((0.0, 0.0), -4e-3)):
+        read = residue(residue_waves([1e-3], cycles=66, start=start, step=step))
         assert read["input"] == pytest.approx(1e-3, abs=1e-6)
-        assert read["conversion"] == pytest.approx(whole_reading(1e-3, start), abs=1e-6)
+        assert read["step_error"] == pytest.approx(step, abs=1e-9)
+        assert read["conversion"] == pytest.approx(whole_reading(1e-3, start, step), abs=1e-6)
+        assert abs(read["residue"] - read["conversion"]) > 1e-5
 
 
 def test_residue_of_a_whole_conversion_is_read_before_the_reset():
@@ -480,6 +492,7 @@ def test_residue_of_a_whole_conversion_is_read_before_the_reset():
         assert read["input"] == pytest.approx(volts, abs=1e-6)
         word = transfer.word_to_volts(transfer.decimate(read["bits"]))
         assert read["conversion"] == pytest.approx(word + read["x2"] / 0.4 / 8160, abs=1e-9)
+        assert read["residue"] == pytest.approx(read["conversion"], abs=1e-9)
         assert abs(word - read["conversion"]) > 1e-6
         assert residue(table)["conversion"] == pytest.approx(read["conversion"], abs=1e-6)
 
@@ -487,35 +500,34 @@ def test_residue_of_a_whole_conversion_is_read_before_the_reset():
 def test_residue_release_before_or_after_the_edge():
     for release in (-2e-9, 3e-9, 9e-9):
         table = residue_waves([-1.2e-3], cycles=66, release=release)
-        assert residue(table)["input"] == pytest.approx(-1.2e-3, abs=1e-6)
+        assert residue(table)["conversion"] == pytest.approx(whole_reading(-1.2e-3), abs=1e-6)
 
 
 def test_residue_from_both_sides_of_the_states():
     table = residue_waves([4e-3], cycles=66, split=True)
-    assert residue(table)["input"] == pytest.approx(4e-3, abs=1e-6)
-    table["x2p"], table["x2n"] = table["x2n"], table["x2p"]
-    assert abs(residue(table)["input"] - 4e-3) > 10e-6
-    table = residue_waves([4e-3], cycles=66, split=True)
-    table["x1p"], table["x1n"] = table["x1n"], table["x1p"]
-    assert abs(residue(table)["input"] - 4e-3) > 10e-6
+    assert residue(table)["conversion"] == pytest.approx(whole_reading(4e-3), abs=1e-6)
+    for name in ("x1", "x2"):
+        table = residue_waves([4e-3], cycles=66, split=True)
+        table[name + "p"], table[name + "n"] = table[name + "n"], table[name + "p"]
+        assert abs(residue(table)["conversion"] - whole_reading(4e-3)) > 10e-6
 
 
 def test_residue_sees_a_factor_of_two_and_a_swapped_bit():
     for name in ("x1", "x2"):
         table = residue_waves([4e-3], cycles=66)
         table[name] = 2 * table[name]
-        assert abs(residue(table)["input"] - 4e-3) > 10e-6
+        assert abs(residue(table)["conversion"] - whole_reading(4e-3)) > 10e-6
     table = residue_waves([4e-3], cycles=66)
     table["bit"] = VDD - table["bit"]
-    assert abs(residue(table)["input"] - 4e-3) > 1e-3
+    assert abs(residue(table)["conversion"] - whole_reading(4e-3)) > 1e-3
 
 
 def test_residue_picks_the_conversion_asked_for():
     for inputs in ([-2e-3, 5e-3], [5e-3, -2e-3]):
         table = residue_waves(inputs, cycles=66)
-        assert residue(table, 64, 0)["input"] == pytest.approx(inputs[0], abs=1e-6)
-        assert residue(table, 64, 1)["input"] == pytest.approx(inputs[1], abs=1e-6)
-        assert residue(table, 64, -1)["input"] == pytest.approx(inputs[1], abs=1e-6)
+        assert residue(table, 64, 0)["conversion"] == pytest.approx(whole_reading(inputs[0]), abs=1e-6)
+        assert residue(table, 64, 1)["conversion"] == pytest.approx(whole_reading(inputs[1]), abs=1e-6)
+        assert residue(table, 64, -1)["conversion"] == pytest.approx(whole_reading(inputs[1]), abs=1e-6)
         with pytest.raises(measure.MeasureError):
             residue(table, 64, 2)
 
