@@ -26,6 +26,13 @@ STROBE_LEAD = 2e-9
 # decision within 2 mV of zero therefore says nothing about the time step.
 DEAD_BAND = 2e-3
 
+# x1' and x2' of the circuit against the states of the 0.5 loop
+X1_SCALE = 0.5
+X2_SCALE = 0.4
+
+# integrating cycles of the offset bench's short sample
+OFFSET_CYCLES = 64
+
 
 class MeasureError(Exception):
     pass
@@ -222,6 +229,82 @@ def clock_period(table, level):
 
 
 # ---------------------------------------------------------------------------
+# Offset from the residue
+# ---------------------------------------------------------------------------
+
+def differential(table, name):
+    """A state as its own column, or from its two sides (x2p and x2n)."""
+    if name in table:
+        return table[name]
+    return column(table, name + "p") - column(table, name + "n")
+
+
+def residue_read(table, level, cycles, conversion=0):
+    """Offsets of the loop, and the reading of a whole conversion, from the first cycles of a conversion.
+
+    conversion counts the falls of RSTINT, one for each conversion. The
+    result holds the first integrator's input (input), the second's step
+    error in x2' (step_error), the reading of a whole conversion less its
+    quantization error (conversion), the x2 read of these cycles alone from
+    zero states (residue), the decisions, the final x2' and the start states.
+    """
+    time = column(table, "time")
+    rstint = column(table, "rstint")
+    releases = crossings(time, rstint, level, "fall")
+    if not -len(releases) <= conversion < len(releases):
+        raise MeasureError(f"RSTINT falls {len(releases)} times, so there is no conversion {conversion}")
+    release = releases[conversion]
+    period = clock_period(table, level)
+
+    # Decisions in mid-P2, where BIT is held whichever CLK edge the decimator counts on
+    falls = crossings(time, column(table, "clk"), level, "fall")
+    falls = falls[falls > release][:cycles]
+    if len(falls) < cycles:
+        raise MeasureError(f"fewer than {cycles} integrating cycles after RSTINT falls")
+    if falls[0] - release > period:
+        raise MeasureError("the first integrating cycle has no P2 after RSTINT falls")
+    middle = falls + period / 4
+    if numpy.any(at(time, rstint, middle) > level):
+        raise MeasureError(f"RSTINT rises within the first {cycles} integrating cycles")
+    held = at(time, column(table, "bit"), middle)
+    if numpy.any(numpy.abs(held - level) < level / 2):
+        raise MeasureError("BIT is not at a logic level in mid-P2")
+    bits = (held > level).astype(int)
+
+    # x1' moves by several mV within each P1 and settles before P1 ends, and
+    # the release of RST kicks both states by tens of mV, so x1' is always
+    # read at the end of P1.
+    x1 = differential(table, "x1")
+    x2 = differential(table, "x2")
+    start = (float(at(time, x1, falls[0] - STROBE_LEAD)), float(at(time, x2, falls[0] - STROBE_LEAD)))
+    x1_last = float(at(time, x1, falls[-1] - STROBE_LEAD))
+
+    # Final x2', before the strobe of the next cycle, or before RSTINT rises
+    # if the conversion ends first, since RST then clears the integrators
+    strobes = crossings(time, column(table, "strobe"), level, "rise")
+    strobes = strobes[(strobes > falls[-1]) & (strobes < falls[-1] + period)]
+    if len(strobes) == 0:
+        raise MeasureError(f"no strobe after integrating cycle {cycles}")
+    ends = crossings(time, rstint, level, "rise")
+    ends = ends[ends > release]
+    final = min(strobes[0], ends[0]) if len(ends) else strobes[0]
+    x2_final = float(at(time, x2, final - STROBE_LEAD))
+
+    loop_start = (start[0] / X1_SCALE, start[1] / X2_SCALE)
+    volts, step_error = transfer.loop_offsets(
+        bits, (loop_start[0], x1_last / X1_SCALE), (loop_start[1], x2_final / X2_SCALE))
+    return {
+        "input": volts,
+        "step_error": step_error * X2_SCALE,
+        "conversion": transfer.conversion_reading(volts, step_error, loop_start),
+        "residue": transfer.residue_to_volts(bits, x2_final / X2_SCALE, cycles),
+        "bits": bits,
+        "x2": x2_final,
+        "start": start,
+    }
+
+
+# ---------------------------------------------------------------------------
 # Power-up
 # ---------------------------------------------------------------------------
 
@@ -324,14 +407,28 @@ def transfer_figures(inputs, table, level):
     for value in start_states(table, level, starts):
         show("x1_start_mv", float(value) * 1e3)
     show_decisions(table, level)
+
+    # The offset samples read only the first OFFSET_CYCLES of a conversion,
+    # so the 0 V conversion is read that way too and held to its whole read.
+    zero = inputs.index(0.0) - len(inputs)
+    short = residue_read(table, level, OFFSET_CYCLES, zero)["conversion"] * 1e3
+    whole = residue_read(table, level, transfer.CYCLES, zero)["conversion"] * 1e3
+    print(f"* 0 V conversion read from {OFFSET_CYCLES} cycles {short:+.4f} mV, from all"
+          f" {transfer.CYCLES} {whole:+.4f} mV, from its word {figures['offset_mv']:+.4f} mV")
+    show("offset_read_mv", short)
+    show("offset_agreement_mv", short - whole)
+    show("offset_word_difference_mv", short - figures["offset_mv"])
     return done, read
 
 
 def run_offset(arguments, table, level):
-    done, read = words(table, level)
-    if len(read) != 1:
-        raise MeasureError(f"{len(read)} words, not one")
-    show("offset_mv", transfer.word_to_volts(read[0]) * 1e3)
+    read = residue_read(table, level, arguments.cycles)
+    x1_start, x2_start = read["start"]
+    print(f"* {arguments.cycles} cycles, {int(numpy.sum(read['bits']))} ones, final x2' {read['x2'] * 1e3:+.3f} mV,"
+          f" start x1' {x1_start * 1e3:+.3f} mV and x2' {x2_start * 1e3:+.3f} mV")
+    print(f"* integrator 1 input {read['input'] * 1e3:+.4f} mV, integrator 2 step {read['step_error'] * 1e3:+.4f} mV,"
+          f" x2 read alone {read['residue'] * 1e3:+.4f} mV")
+    show("offset_mv", read["conversion"] * 1e3)
 
 
 def run_convert(arguments, table, level):
@@ -372,6 +469,7 @@ def main(argv=None):
     parser.add_argument("--inputs", default="-0.6,0,0.6")
     parser.add_argument("--input", type=float, default=0.3)
     parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--cycles", type=int, default=OFFSET_CYCLES)
     parser.add_argument("--file", default=None)
     arguments = parser.parse_args(argv)
 
