@@ -1052,3 +1052,58 @@ Rerun with the committed W = 14 stage and the 15 ns edge, settling reads 1.007 a
 ss_cold, 0.650 and 0.812 us at ff_hot_low (step now accepted), 0.780 and 0.905 us at
 ss_passives_low and 0.777 and 0.986 us at ff_passives_high. The ota1 phase margin is at least
 58.9 degrees and the gain at least 82.3 dB at every crossing.
+
+8. Common-mode start, transfer and offset samples
+=================================================
+
+The failures below were met while the common-mode feedback of both OTAs was given its preset start,
+the transistor conversions and the model were joined in one transfer bench, and the offset samples
+were cut to 64 integrating cycles. Runs were made on 24 December with 3 to 8 other runs on the 8
+cores, ota1 and sampler1 extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Run
+   * - Integrator 1's summing nodes ended the three conversions at 0.946, 0.956 and 0.965 V at tt,
+       outside the 0.85 to 0.95 V of the sum_cm_v row
+     - ota1's output common mode sat at 0.959 to 0.984 V and pulled the summing nodes through Ch1,
+       which conserves the charge of each node. The feedback's P1 reference was vbn, which assumes
+       that the sinks carry the stage current, and they do not.
+     - A replica reference (next row) in place of vbn.
+     - transfer, tt, before the replica
+   * - The first replica set ota1's output common mode to 0.71 V, and in reset its sinks pulled the
+       pinned outputs and VREF down to 0.869 V
+     - The replica's PMOS pair (W 0.55, L 0.5) carried far more current per micrometre than the
+       11 um output device (3.8 times at W 0.55, 1.12 times at 5.5, all at L 0.5), so vrep sat at
+       0.733 V against the 0.634 V needed.
+     - PMOS of W 0.42 and L 1, whose share of the output current is 0.0564, 0.0566 and 0.0555 at
+       tt, slow_cold and fast_hot, into a widened diode (W 1.13 L 2 in ota1, W 1.67 L 4 in ota2).
+       The output common modes now read 0.904 and 0.900 V at tt.
+     - offset copy with node saves, three corners
+   * - ota1's output common mode stays 17 mV high at fast_hot (0.917 V) and 6 mV low at slow_cold
+     - The replica matches within 0.5 mV at DC, but in operation cmfb settles 4.5 mV off vrep and
+       the switched-capacitor equilibrium adds 11.9 mV at fast_hot. Wider PMOS in the feedback's
+       cmfb-side gates (0.68 um) changed nothing, so charge injection is not the cause. The cause
+       is not found.
+     - None yet. The summing nodes and the sum_cm_v row are judged at every corner in transfer.
+     - offset copy with node saves, fast_hot and slow_cold
+   * - The x2-only read of 64 cycles was 0.154 mV off the whole conversion at tt with no mismatch,
+       and up to 1.66 mV off with mismatch
+     - The release of RST kicks x1' by up to 37 mV and leaves it about 1.5 mV off zero by the end
+       of the first P1. A start error in x1 enters an N-cycle read as 4 x1[0] / (N - 1). With
+       mismatch, the second integrator also has a constant step error of a few mV a cycle in x2'
+       (ota2's offset), which enters as 8 e2 / (N - 1).
+     - The read takes x1' and x2' at the end of the first P1 and x1' one cycle before the end,
+       solves the input and the second integrator's step error, and carries both to the reading of
+       a 256-cycle conversion. It agrees with whole conversions within 0.05 mV of their words and
+       0.02 mV of their words plus residue (nominal and mismatch samples 1, 2, 5 and 10).
+     - offset at tt, whole and 64-cycle, five seeds
+   * - A read of x1' at the strobe would have cost 0.42 mV at 64 cycles
+     - x1' moves by 6.7 mV within each P1 before it settles.
+     - Every read of x1' is taken at the end of P1, just before the falling CLK edge.
+     - offset at tt, 64-cycle

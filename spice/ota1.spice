@@ -132,9 +132,11 @@ xsw2d   rtn   cmfb  P2 P2B VDD VSS ota1_gate
 
 * Replica of the sink gate voltage at the output stage's own current, the
 * reference of the feedback in place of vbn. A narrow PMOS carries far more
-* current per um than the 11 um output device; at L=1 the pair carries 0.113
-* of one output's current within 1% at every corner, so the diode is one sink
-* unit widened to W=1.13 to carry it at the sinks' gate voltage.
+* current per um than the 11 um output device. At L=1 the pair carries 0.113
+* of one output's current at tt, so the diode is one sink unit widened to
+* W=1.13 to carry it at the sinks' gate voltage. With the outputs held at VREF
+* in reset the share reads 0.103 at fast_hot and 0.125 at slow_cold, which
+* leaves cmfb about 4.5 mV off its settled value at those corners.
 xmrepp  vrep  d1p   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrepn  vrep  d1n   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrep   vrep  vrep  VSS   VSS sky130_fd_pr__nfet_01v8 w=1.13 l=2 ad=0.33 as=0.33 pd=2.84 ps=2.84

@@ -118,9 +118,10 @@ xsw2d   rtn   cmfb  P2 P2B VDD VSS ota2_gate
 
 * Replica of the sink gate voltage at the output stage's own current, the
 * reference of the feedback in place of vbn. A narrow PMOS carries far more
-* current per um than the 6 um output device; at L=1 the pair carries 0.21
-* of one output's current within 1% at every corner, so the diode is a sink
-* unit widened to W=1.67 to carry it at the sinks' gate voltage.
+* current per um than the 6 um output device. At L=1 the pair carries 0.21
+* of one output's current at tt, so the diode is a sink unit widened to
+* W=1.67 to carry it at the sinks' gate voltage. With the outputs held at VREF
+* in reset, cmfb settles about 1.4 mV off vrep at fast_hot and slow_cold.
 xmrepp  vrep  d1p   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrepn  vrep  d1n   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrep   vrep  vrep  VSS   VSS sky130_fd_pr__nfet_01v8 w=1.67 l=4 ad=0.48 as=0.48 pd=3.92 ps=3.92
