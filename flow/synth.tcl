@@ -13,16 +13,15 @@ read_verilog -sv rtl/decimator.sv
 synth -top decimator -flatten
 dfflibmap -liberty $liberty
 
-# The kit has no falling-edge flip-flop without reset, so each accumulator
-# register maps to dfxtp_1 with its own clock inverter; merge them into one.
+# The kit has no falling-edge flip-flop without reset, so such a register
+# would map to dfxtp_1 with its own clock inverter; merge any such inverters.
 opt_merge
 abc -liberty $liberty -dont_use *lpflow* -dont_use *probe*
 opt_clean -purge
 
 # Clock buffers
 # The SPICE netlist gets no clock tree from the flow, so CLK enters through a
-# clkbuf_4, and the clock and the inverted clock each get another to drive
-# their registers.
+# clkbuf_4, and each clock net gets another to drive its registers.
 setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK
 clkbufmap -buf sky130_fd_sc_hd__clkbuf_4 X:A -inpad sky130_fd_sc_hd__clkbuf_4 X:A
 opt_clean -purge

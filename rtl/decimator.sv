@@ -26,14 +26,18 @@ module decimator #(
     logic        resetting;
     logic        integrating;
     logic [7:0]  count;
-    logic [8:0]  acc1;
     logic [15:0] acc2;
-    logic [8:0]  acc1_next;
+    logic [15:0] acc2_next;
+    logic [8:0]  weight;
 
     // RSTINT is low only in the 256 integrating cycles, so the integrators
     // also stay reset in the hold-off and while idle.
-    assign RSTINT    = ~integrating;
-    assign acc1_next = acc1 + BIT;
+    assign RSTINT = ~integrating;
+
+    // Decision k is counted at integrating edge k + 1, where count still
+    // holds k, so its weight 257 - k follows from the count.
+    assign weight    = 9'd257 - {1'b0, count};
+    assign acc2_next = acc2 + {7'd0, {9{BIT}} & weight};
 
     // Reset synchronizer
     // RST_N clears both flops at once and its release passes through both,
@@ -95,7 +99,7 @@ module decimator #(
             if (count == INTEGRATE_CYCLES - 1) begin
                 integrating <= 1'b0;
                 resetting   <= START;
-                D           <= acc2;
+                D           <= acc2_next;
                 DONE        <= 1'b1;
             end
         end else if (START || start_pending) begin
@@ -104,20 +108,18 @@ module decimator #(
         end
     end
 
-    // Accumulators
-    // The comparator is strobed just after the rising edge, so BIT is taken on
-    // the falling edge and each decision counts in its own cycle. acc2 adds the
-    // updated acc1 plus BIT, which gives decision k the weight 257 - k. Both
-    // are cleared on every falling edge outside integration and need no
-    // asynchronous reset, because integrating is cleared at once by RST_N.
-    always_ff @(negedge CLK) begin
-        if (!integrating) begin
-            acc1 <= '0;
+    // Accumulator
+    // The comparator is strobed just after each rising edge and holds BIT
+    // through P1 and the following P2, so BIT is taken on the next rising
+    // edge, far from the strobe and from the comparator's precharge. The
+    // last decision goes straight into D on the loading edge. acc2 is
+    // cleared on every edge outside integration and needs no asynchronous
+    // reset, because integrating is cleared at once by RST_N.
+    always_ff @(posedge CLK) begin
+        if (!integrating)
             acc2 <= '0;
-        end else begin
-            acc1 <= acc1_next;
-            acc2 <= acc2 + acc1_next + BIT;
-        end
+        else
+            acc2 <= acc2_next;
     end
 
 endmodule

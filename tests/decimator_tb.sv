@@ -160,8 +160,9 @@ module decimator_tb;
             end
         end
 
-        // Decision as the comparator gives it. Outside integration it is random,
-        // so a decision taken in the wrong cycle shows in the word.
+        // Decision as the comparator gives it, 20 ns after the edge that
+        // strobes it, and counted at the next rising edge. Outside integration
+        // it is random, so a decision taken in the wrong cycle shows in the word.
         #(BIT_LAG_NS);
         if (mode == INTEGRATING && rst_n) begin
             bit_in         = stream[phase];
@@ -247,7 +248,7 @@ module decimator_tb;
     wire [63:0] dut_state = {d, done, rstint};
 `else
     wire [63:0] dut_state = {dut.release_sync, dut.holdoff, dut.start_pending, dut.resetting,
-                             dut.integrating, dut.count, dut.acc1, dut.acc2, dut.D, dut.DONE};
+                             dut.integrating, dut.count, dut.acc2, dut.D, dut.DONE};
 `endif
 
     function automatic real release_phase_ns(input int i);
@@ -327,7 +328,11 @@ module decimator_tb;
         cycles(1);
         if (conversions_accepted != accepted_before + 1)
             miss("START at the first idle edge not taken");
+
+        // One more edge, so that the word of b[255] alone is checked at
+        // mid-cycle before the next reset
         wait_words(1);
+        cycles(1);
 
         // START pulsed in a synchronizer cycle
         reset_pulse(2500.0);
