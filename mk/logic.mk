@@ -6,6 +6,7 @@ LOGIC_BUILD   := build/decimator
 LOGIC_RTL     := rtl/decimator.sv
 LOGIC_KIT     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LOGIC_MODELS  := $(PDK_ROOT)/sky130A/libs.tech/combined
+LOGIC_LIBERTY := $(LOGIC_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_HOLDOFF := $(shell sed -n 's/.*parameter int HOLDOFF_CYCLES *= *\([0-9][0-9]*\).*/\1/p' $(LOGIC_RTL))
 LOGIC_PORTS   := CLK RST_N START BIT D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 \
                  DONE RSTINT VPWR VGND
@@ -40,7 +41,8 @@ $(LOGIC_BUILD)/decimator_gates.vvp: $(LOGIC_BUILD)/decimator.json tests/decimato
 	    $(LOGIC_KIT)/verilog/primitives.v $(LOGIC_KIT)/verilog/sky130_fd_sc_hd.v \
 	    $(LOGIC_BUILD)/decimator_synth.v tests/decimator_tb.sv
 
-# Synthesis and kit-ordered SPICE netlist
+# Synthesis and kit-ordered SPICE netlist, with the clock path to the
+# registers that take BIT for the BIT timing bench
 decimator-netlist: $(LOGIC_BUILD)/decimator.spice
 
 $(LOGIC_BUILD)/decimator.json: $(LOGIC_RTL) flow/synth.tcl | $(LOGIC_BUILD)
@@ -48,7 +50,8 @@ $(LOGIC_BUILD)/decimator.json: $(LOGIC_RTL) flow/synth.tcl | $(LOGIC_BUILD)
 
 $(LOGIC_BUILD)/decimator.spice: $(LOGIC_BUILD)/decimator.json flow/spice_netlist.py
 	python3 flow/spice_netlist.py $< $(LOGIC_KIT)/spice/sky130_fd_sc_hd.spice $@ \
-	    --top decimator --order "$(LOGIC_PORTS)"
+	    --top decimator --order "$(LOGIC_PORTS)" \
+	    --sampling $(LOGIC_BUILD)/decimator_sampling.spice --liberty $(LOGIC_LIBERTY)
 
 # Image for d_cosim
 cosim: $(LOGIC_BUILD)/decimator.vvp
