@@ -56,6 +56,9 @@ xdec clk rst_n start bit d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d
 .control
 set num_threads=1
 save clk bit rstint done d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ xdec.n_acc2_0 xdec.n_acc2_1 xdec.n_acc2_2 xdec.n_acc2_3 xdec.n_acc2_4 xdec.n_acc2_5
++ xdec.n_acc2_6 xdec.n_acc2_7 xdec.n_acc2_8 xdec.n_acc2_9 xdec.n_acc2_10 xdec.n_acc2_11
++ xdec.n_acc2_12 xdec.n_acc2_13 xdec.n_acc2_14 xdec.n_acc2_15
 let integrate_edge = holdoff + 5
 let done_edge_expected = integrate_edge + 256
 let t_stop = first + (done_edge_expected + 0.75) * period
@@ -72,22 +75,48 @@ meas tran done_second when v(done)=0.9 rise=2
 let rstint_edge = floor((rstint_fall - first) / period)
 let done_edge = floor((done_rise - first) / period)
 
-* Expected word from BIT at the falling edges of the integrating cycles
+* Expected word and accumulator
+* Decision k is taken at integrating edge k + 1. BIT is read at the source's
+* edge, before the clock tree moves, and acc2 at mid-cycle after it; each
+* count is listed, and the first that differs from its running sum is named.
 let expected = 0
 let unread = 0
+let first_wrong = -1
 let k = 0
 while k lt 256
-  let t_sample = first + (integrate_edge + k + 0.5) * period
+  let t_sample = first + (integrate_edge + k + 1) * period
   let sample = -1
   meas tran sample find v(bit) at=$&t_sample
   if sample lt -0.5
     let unread = unread + 1
   end
+  let decision = 0
   if sample gt 0.9
+    let decision = 1
     let expected = expected + 257 - k
+  end
+  let t_read = t_sample + period / 2
+  let count = 0
+  let weight = 1
+  let index = 0
+  while index lt 16
+    let level = 0
+    meas tran level find v(xdec.n_acc2_{$&index}) at=$&t_read
+    if level gt 0.9
+      let count = count + weight
+    end
+    let weight = weight * 2
+    let index = index + 1
+  end
+  echo count $&k bit $&decision acc2 $&count expected $&expected
+  if count ne expected
+    if first_wrong lt 0
+      let first_wrong = k
+    end
   end
   let k = k + 1
 end
+print first_wrong
 
 * Word at the end of the run
 let last = length(v(done)) - 1
@@ -101,6 +130,9 @@ while index lt 16
 end
 
 let mismatches = unread
+if first_wrong ge 0
+  let mismatches = mismatches + 1
+end
 if word ne expected
   let mismatches = mismatches + 1
 end
