@@ -5,13 +5,28 @@ clockgen phases, delays and supply current
 
 .param period = 3.876u
 .param edge   = 5n
+.csparam period = {period}
 
 * Supplies and stimulus
 vdd  vdd 0 {vdd}
 vclk clk_s 0 pulse(0 {vdd} {period / 4} {edge} {edge} {period / 2 - edge} {period})
-vrst rst_s 0 pwl(0 {vdd} {1.5 * period} {vdd} {1.5 * period + edge} 0)
 rclk clk_s clk 1k
-rrst rst_s rstint 1k
+
+* RSTINT as the decimator gives it
+* Two clkbuf_4 with the clock pins and wiring of its registers, the
+* integrating flip-flop and its output inverter, on their own supply so that
+* the clock generator's current stays its own. The flip-flop takes the
+* release at the rising edge 9/4 periods in and sets RSTINT again at the one
+* 37/4 periods in.
+vdec  vdec  0 {vdd}
+vrun  run_s 0 pwl(0 0 {1.75 * period} 0 {1.75 * period + edge} {vdd}
++                 {8.75 * period} {vdd} {8.75 * period + edge} 0)
+xtree0 clk     0 0 vdec vdec tree0  sky130_fd_sc_hd__clkbuf_4
+xtree1 tree0   0 0 vdec vdec tree1  sky130_fd_sc_hd__clkbuf_4
+ctree  tree1   0 110f
+xrun   tree1 run_s vdec 0 0 vdec vdec running sky130_fd_sc_hd__dfrtp_1
+xrsti  running 0 0 vdec vdec rstint sky130_fd_sc_hd__clkinv_1
+crsti  rstint  0 20f
 
 xdut vdd 0 clk rstint p1 p1b p1d p1db p2 p2b p2d p2db strobe rst rstb clockgen
 
@@ -32,7 +47,7 @@ crstb rstb 0 50f
 
 .control
 set num_threads=1
-save vdd p1 p1d p2 p2d vdd#branch
+save vdd p1 p1d p2 p2d rst rstb rstint vdd#branch
 tran 0.5n 38.76u
 
 * Fourth cycle, at half the supply
@@ -58,5 +73,35 @@ print delay_ns
 
 let i_avg_ua = -i_vdd * 1e6
 print i_avg_ua
+
+* Release of the reset after the rising edge 9/4 periods in
+* RST must fall after P2D and before P1, and RSTB rise in the same interval.
+let t_edge = 2.25 * period
+meas tran release_p2d_fall when v(p2d)=$&half fall=1 td=$&t_edge
+meas tran release_p1_rise  when v(p1)=$&half  rise=1 td=$&t_edge
+meas tran release_rst_fall when v(rst)=$&half fall=1 td=$&t_edge
+meas tran release_rstb_rise when v(rstb)=$&half rise=1 td=$&t_edge
+let release_first = release_rst_fall
+let release_last = release_rstb_rise
+if release_rstb_rise lt release_rst_fall
+  let release_first = release_rstb_rise
+  let release_last = release_rst_fall
+end
+let rst_after_p2d_ns = (release_first - release_p2d_fall) * 1e9
+let rst_before_p1_ns = (release_p1_rise - release_last) * 1e9
+print rst_after_p2d_ns rst_before_p1_ns
+
+* Reset set again after the rising edge 37/4 periods in
+let t_set = 9 * period
+meas tran set_rstint_rise when v(rstint)=$&half rise=1 td=$&t_set
+meas tran set_rst_rise when v(rst)=$&half rise=1 td=$&t_set
+meas tran set_rstb_fall when v(rstb)=$&half fall=1 td=$&t_set
+let set_last = set_rst_rise
+if set_rstb_fall gt set_rst_rise
+  let set_last = set_rstb_fall
+end
+let rst_set_ns = (set_last - set_rstint_rise) * 1e9
+print rst_set_ns
+rusage all
 .endc
 .end
