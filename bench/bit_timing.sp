@@ -81,20 +81,26 @@ cbitb bitb  0 50f
 .control
 set num_threads=1
 save vdd clk bit strobe bit_clock
-tran 1n 34.884u 0 20n
+tran 1n 29.458u 0 20n
 
 * Sampling edges
 * Rising edges 3 to 7 of the registers' clock pin, so that the comparator has
 * made two decisions before the first. For each, the last change of BIT is
 * found by stepping through its crossings from three periods earlier, where
 * the input pattern always holds one, and the next change is the first
-* crossing after the edge.
+* crossing after the edge. The STROBE edges around it are found the same way
+* from one period earlier. A measure started inside a step finds a crossing
+* earlier in that step, so each search restarts 1 ns past the last crossing,
+* which the edge corners keep several steps long.
 let half = v(vdd)[0] / 2
 let bit_setup_ns = 1e9
 let bit_hold_ns = 1e9
+let strobe_clearance_ns = 1e9
 let edge_index = 3
 while edge_index le 7
   meas tran sampled when v(bit_clock)=$&half rise=$&edge_index
+
+  * Changes of BIT
   let after = sampled - 3 * period
   if after lt 0
     let after = 0
@@ -106,7 +112,7 @@ while edge_index le 7
     meas tran change when v(bit)=$&half cross=1 td=$&after
     if change lt sampled
       let last = change
-      let after = change + 1p
+      let after = change + 1n
     else
       let searching = 0
     end
@@ -117,16 +123,43 @@ while edge_index le 7
   end
   let setup_ns = (sampled - last) * 1e9
   let hold_ns = (change - sampled) * 1e9
-  echo edge $&edge_index setup $&setup_ns ns hold $&hold_ns ns
+
+  * Edges of STROBE
+  let after = sampled - period
+  let last = after
+  let steps = 0
+  let searching = 1
+  while searching
+    meas tran strobe_edge when v(strobe)=$&half cross=1 td=$&after
+    if strobe_edge lt sampled
+      let last = strobe_edge
+      let after = strobe_edge + 1n
+    else
+      let searching = 0
+    end
+    let steps = steps + 1
+    if steps ge 20
+      let searching = 0
+    end
+  end
+  let clearance_ns = (sampled - last) * 1e9
+  if (strobe_edge - sampled) * 1e9 lt clearance_ns
+    let clearance_ns = (strobe_edge - sampled) * 1e9
+  end
+
+  echo edge $&edge_index setup $&setup_ns ns hold $&hold_ns ns strobe $&clearance_ns ns
   if setup_ns lt bit_setup_ns
     let bit_setup_ns = setup_ns
   end
   if hold_ns lt bit_hold_ns
     let bit_hold_ns = hold_ns
   end
+  if clearance_ns lt strobe_clearance_ns
+    let strobe_clearance_ns = clearance_ns
+  end
   let edge_index = edge_index + 1
 end
-print bit_setup_ns bit_hold_ns
+print bit_setup_ns bit_hold_ns strobe_clearance_ns
 rusage all
 .endc
 .end
