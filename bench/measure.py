@@ -149,17 +149,21 @@ def static_figures(inputs, words_read, vref=transfer.VREF):
 # ---------------------------------------------------------------------------
 
 def bitstream_word(table, level, done_time):
-    """S of the decisions that BIT held at the 256 falling CLK edges after RSTINT last fell."""
+    """S of the decisions that BIT held at the 256 rising CLK edges after RSTINT last fell.
+
+    RSTINT falls just after the edge that starts integration, and DONE rises
+    just after the 256th edge that follows, which loads the word.
+    """
     time = column(table, "time")
     resets = crossings(time, column(table, "rstint"), level, "fall")
     resets = resets[resets < done_time]
     if len(resets) == 0:
         raise MeasureError("RSTINT never falls before DONE")
-    falls = crossings(time, column(table, "clk"), level, "fall")
-    falls = falls[falls > resets[-1]][:transfer.CYCLES]
-    if len(falls) < transfer.CYCLES or falls[-1] > done_time:
-        raise MeasureError("fewer than 256 falling CLK edges between RSTINT and DONE")
-    bits = [int(value > level) for value in at(time, column(table, "bit"), falls)]
+    rises = crossings(time, column(table, "clk"), level, "rise")
+    rises = rises[rises > resets[-1]][:transfer.CYCLES]
+    if len(rises) < transfer.CYCLES or rises[-1] > done_time:
+        raise MeasureError("fewer than 256 rising CLK edges between RSTINT and DONE")
+    bits = [int(value > level) for value in at(time, column(table, "bit"), rises)]
     return transfer.decimate(bits)
 
 
@@ -168,18 +172,18 @@ def bitstream_word(table, level, done_time):
 # ---------------------------------------------------------------------------
 
 def decisions(table, level):
-    """x2' before each strobe of an integrating cycle, with the BIT that the next falling CLK edge registers."""
+    """x2' before each strobe of an integrating cycle, with the BIT that the next rising CLK edge registers."""
     time = column(table, "time")
     strobes = crossings(time, column(table, "strobe"), level, "rise")
     strobes = strobes[strobes - STROBE_LEAD > time[0]]
     strobes = strobes[at(time, column(table, "rstint"), strobes) < level]
-    falls = crossings(time, column(table, "clk"), level, "fall")
-    following = numpy.searchsorted(falls, strobes)
-    strobes, following = strobes[following < len(falls)], following[following < len(falls)]
+    rises = crossings(time, column(table, "clk"), level, "rise")
+    following = numpy.searchsorted(rises, strobes)
+    strobes, following = strobes[following < len(rises)], following[following < len(rises)]
     if len(strobes) == 0:
         raise MeasureError("no strobe in an integrating cycle")
     x2 = at(time, column(table, "x2"), strobes - STROBE_LEAD)
-    bits = at(time, column(table, "bit"), falls[following]) > level
+    bits = at(time, column(table, "bit"), rises[following]) > level
     return strobes, x2, bits
 
 

@@ -10,6 +10,7 @@ from model import transfer
 
 PERIOD = 1 / transfer.CLOCK_HZ
 VDD = 1.8
+LOGIC_DELAY = 3e-9
 
 
 # ---------------------------------------------------------------------------
@@ -28,33 +29,38 @@ def conversion_waves(bits, word=None, ivdd=-5e-6, ivref=-0.3e-6, lead=4, x2=None
     """One conversion: RSTINT high until two cycles from cycle lead end, then 256 cycles of BIT.
 
     STROBE rises 15 ns and BIT changes 20 ns after each rising edge, as in the
-    comparator, so only a falling-edge sample sees the decision of its own
-    cycle. x2' holds, through each integrating cycle, the value that its
-    decision is taken on (5 mV of the decision's sign unless given).
+    comparator, so each decision is held until the next rising edge takes it.
+    RSTINT, DONE and the word change 3 ns after their edge, as the decimator's
+    flip-flops give them. x2' holds, through each integrating cycle, the
+    value that its decision is taken on (5 mV of the decision's sign unless
+    given).
     """
     cycles = lead + transfer.RESET_CYCLES + transfer.CYCLES + 2
     time = numpy.unique(numpy.concatenate([
         numpy.linspace(0, cycles * PERIOD, cycles * 60),
         numpy.arange(cycles) * PERIOD + 1e-9,
+        numpy.arange(cycles) * PERIOD + LOGIC_DELAY - 0.1e-9,
+        numpy.arange(cycles) * PERIOD + LOGIC_DELAY + 0.1e-9,
         numpy.arange(cycles) * PERIOD + 10e-9,
         numpy.arange(cycles) * PERIOD + 20e-9,
         numpy.arange(cycles) * PERIOD + 21e-9,
     ]))
     cycle = numpy.floor(time / PERIOD).astype(int)
+    registered = numpy.floor((time - LOGIC_DELAY) / PERIOD).astype(int)
     late = numpy.mod(time, PERIOD) >= 20e-9
     first = lead + transfer.RESET_CYCLES
     index = numpy.where(late, cycle - first, cycle - first - 1)
     valid = (index >= 0) & (index < transfer.CYCLES)
     bit = numpy.where(valid, VDD * numpy.array(bits)[numpy.clip(index, 0, transfer.CYCLES - 1)], 0.0)
     end = first + transfer.CYCLES
-    rstint = numpy.where((cycle < first) | (cycle >= end), VDD, 0.0)
+    rstint = numpy.where((registered < first) | (registered >= end), VDD, 0.0)
     if x2 is None:
         x2 = 5e-3 * (2 * numpy.array(bits) - 1)
     own = cycle - first
     inside = (own >= 0) & (own < transfer.CYCLES)
     held = numpy.where(inside, numpy.asarray(x2, dtype=float)[numpy.clip(own, 0, transfer.CYCLES - 1)], 0.0)
     strobe = square(time - 15e-9, PERIOD)
-    done = numpy.where(cycle >= end, VDD, 0.0)
+    done = numpy.where(registered >= end, VDD, 0.0)
     value = transfer.decimate(bits) if word is None else word
     return {
         "time": time,
@@ -62,7 +68,7 @@ def conversion_waves(bits, word=None, ivdd=-5e-6, ivref=-0.3e-6, lead=4, x2=None
         "bit": bit,
         "rstint": rstint,
         "done": done,
-        "word": numpy.where(cycle >= end, float(value), 0.0),
+        "word": numpy.where(registered >= end, float(value), 0.0),
         "ivdd": numpy.full_like(time, ivdd),
         "ivref": numpy.full_like(time, ivref),
         "strobe": strobe,
@@ -164,7 +170,7 @@ def test_static_figures_refuse_missing_points():
 # Conversion waveforms
 # ---------------------------------------------------------------------------
 
-def test_bitstream_word_samples_falling_edges():
+def test_bitstream_word_samples_rising_edges():
     generator = numpy.random.default_rng(7)
     bits = list(generator.integers(0, 2, transfer.CYCLES))
     table = conversion_waves(bits)
@@ -173,6 +179,19 @@ def test_bitstream_word_samples_falling_edges():
     assert measure.bitstream_word(table, VDD / 2, done[0]) == transfer.decimate(bits)
     late = bits[1:] + [0]
     assert transfer.decimate(late) != transfer.decimate(bits)
+
+
+def test_bitstream_word_reads_the_next_rising_edge():
+    # BIT high only from mid-P2 of the first integrating cycle to just after
+    # the next rising edge: the edge that takes decision 0 sees it, and a
+    # falling-edge sample would not.
+    table = conversion_waves([0] * transfer.CYCLES)
+    first = (4 + transfer.RESET_CYCLES) * PERIOD
+    time = table["time"]
+    late = (time > first + 0.75 * PERIOD) & (time < first + PERIOD + 20e-9)
+    table["bit"] = numpy.where(late, VDD, table["bit"])
+    done, _ = measure.words(table, VDD / 2)
+    assert measure.bitstream_word(table, VDD / 2, done[0]) == 257
 
 
 def test_one_hot_streams_through_waveforms():
