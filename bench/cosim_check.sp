@@ -5,14 +5,16 @@ cosim check of the decimator RTL wrapper
 
 .include $ROOT/bench/decimator_cosim.spice
 
-* BIT is high in integrating cycles 10 to 100, which gives the word 18382
-* (0x47CE) and sets bits of both bytes. A reversed bus reads 29666. START is
-* taken at the first edge after the hold-off, and integration begins two
-* edges later.
+* BIT is high for decisions 10 to 100, which gives the word 18382 (0x47CE)
+* and sets bits of both bytes. A reversed bus reads 29666. Edge 0 is the
+* first rising edge after the release of RST_N. Two synchronizer edges and the
+* hold-off pass, START is taken at the next edge, and integration begins two
+* edges later, at edge holdoff + 4. Decision k is set 20 ns after integrating
+* edge k and taken at the next rising edge.
 .param period  = 3.876u
 .param first   = 4u
 .param edge    = 5n
-.param holdoff = 16
+.param holdoff = 64
 
 * Supplies and stimulus
 vdd  vdd 0 {vdd}
@@ -20,8 +22,8 @@ vclk clk_s 0 pulse(0 {vdd} {first - edge / 2} {edge} {edge} {period / 2 - edge} 
 vrst rst_s 0 pwl(0 {vdd} 1u {vdd} {1u + edge} 0 3u 0 {3u + edge} {vdd})
 vst  start_s 0 pwl(0 0 2u 0 {2u + edge} {vdd})
 vbit bit_s 0 pwl(0 0
-+ {first + (holdoff + 12) * period + 20n} 0 {first + (holdoff + 12) * period + 20n + edge} {vdd}
-+ {first + (holdoff + 103) * period + 20n} {vdd} {first + (holdoff + 103) * period + 20n + edge} 0)
++ {first + (holdoff + 14) * period + 20n} 0 {first + (holdoff + 14) * period + 20n + edge} {vdd}
++ {first + (holdoff + 105) * period + 20n} {vdd} {first + (holdoff + 105) * period + 20n + edge} 0)
 rclk clk_s clk 1k
 rrst rst_s rst_n 1k
 rst  start_s start 1k
@@ -53,7 +55,7 @@ crs  rstint 0 10f
 .control
 set num_threads=1
 save clk rstint done d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-tran 10n 1.26m 0 100n
+tran 10n 1.262m 0 100n
 
 meas tran rstint_fall when v(rstint)=0.9 fall=1
 meas tran done_rise when v(done)=0.9 rise=1

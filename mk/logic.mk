@@ -81,6 +81,7 @@ define logic_deck
 endef
 
 cosim-check: cosim
+	grep -qx '\.param holdoff = $(LOGIC_HOLDOFF)' bench/cosim_check.sp
 	$(call logic_deck,bench/cosim_check.sp,$(LOGIC_BUILD)/cosim_check,cosim check run)
 	grep -Eq '^word_error += 0\.0+e\+00$$' $(LOGIC_BUILD)/cosim_check/run.log
 
