@@ -9,12 +9,13 @@ ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "decimator" / "decimator.spice"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# The netlist has 218 cells and 2,591 transistors. Beside the logic it holds
-# three clock buffers, one shared clock inverter for the falling-edge
-# registers, and the three registers of the reset synchronizer and of the
-# START kept during the hold-off. The bound is the count itself, because the
-# conversion bench's run time grows with every transistor.
-MAX_TRANSISTORS = 2591
+# The netlist has 201 cells and 2,310 transistors, with 47 flip-flops. Beside
+# the logic it holds two clock buffers and the three registers of the reset
+# synchronizer and of the START kept during the hold-off. The bound is the
+# count itself, because the conversion bench's run time grows with every
+# transistor.
+MAX_TRANSISTORS = 2310
+SAMPLING = ROOT / "build" / "decimator" / "decimator_sampling.spice"
 
 
 def kit_transistors(path):
@@ -63,3 +64,22 @@ def test_count_of_a_known_netlist(tmp_path):
     netlist.write_text(".subckt top A Y\nx1 A VGND VGND VPWR VPWR n inv\n"
                        "x2 A n VGND VGND VPWR VPWR Y nand\ncw0 n VGND 1f\n.ends top\n")
     assert netlist_transistors(netlist, kit_transistors(kit)) == (2, 6)
+
+
+def test_sampling_netlist_holds_the_clock_path_and_the_registers_that_take_bit():
+    assert SAMPLING.is_file(), f"{SAMPLING} is missing (make decimator-netlist)"
+    lines = [line.split() for line in SAMPLING.read_text().splitlines() if line.startswith("x")]
+    registers = [words for words in lines if "__df" in words[-1]]
+    buffers = [words for words in lines if "__df" not in words[-1]]
+
+    # acc2 and D, both fed from BIT
+    assert len(registers) == 32
+    assert all(words[1] == "bit_clock" and words[2] == "BIT" for words in registers)
+    assert buffers[0][1] == "CLK" and buffers[-1][-2] == "bit_clock"
+    for earlier, later in zip(buffers, buffers[1:]):
+        assert earlier[-2] == later[1]
+
+    # The same clock net in the whole netlist
+    clocked = [line.split() for line in NETLIST.read_text().splitlines()
+               if line.startswith("x") and "__df" in line.split()[-1]]
+    assert sum(words[1] == "bit_clock" for words in clocked) >= len(registers)
