@@ -28,7 +28,7 @@ cclk  clk   0 20f
 * the clock tree, the comparator's precharge and BIT all move, or steps over
 * the comparator's regeneration and settles on the wrong side. Corners 0.5 ns
 * apart from 1 ns before to 6 ns after each CLK edge, and 1 ns apart from 8 to
-* 34 ns after each rising edge, where the strobe falls at every corner, keep
+* 34 ns after each rising edge, where the strobe rises at every corner, keep
 * the steps short there.
 vaid  aid 0 pwl(0 0 {period / 2 - 2n} 0
 + {period / 2 - 1n} 0 {period / 2 - 0.5n} 0 {period / 2} 0 {period / 2 + 0.5n} 0 {period / 2 + 1n} 0
