@@ -48,6 +48,16 @@ raid2 aid2 0 1meg
 raid3 aid3 0 1meg
 raid4 aid4 0 1meg
 
+* Across each change of BIT the step had grown to about 1.2 ns, and in one
+* such step the master latch of an acc2 flip-flop changed state with its
+* clock steady and its input not yet moved (first wrong count, decision 1).
+* Corners 1 ns apart from 19 to 27 ns after every rising edge cover BIT's
+* 5 ns ramp, as the strobe aid does in the whole conversion.
+vaid5 aid5 0 pwl(0 0 {first} 0
++ {first + 19n} 0 {first + 20n} 0 {first + 21n} 0 {first + 22n} 0 {first + 23n} 0 {first + 24n} 0 {first + 25n} 0 {first + 26n} 0 {first + 27n} 0
++ {first + period} 0) r={first}
+raid5 aid5 0 1meg
+
 xdec clk rst_n start bit d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 done rstint
 + vdd 0 decimator
 
