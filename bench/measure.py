@@ -156,17 +156,21 @@ def static_figures(inputs, words_read, vref=transfer.VREF):
 # ---------------------------------------------------------------------------
 
 def bitstream_word(table, level, done_time):
-    """S of the decisions that BIT held at the 256 falling CLK edges after RSTINT last fell."""
+    """S of the decisions that BIT held at the 256 rising CLK edges after RSTINT last fell.
+
+    RSTINT falls just after the edge that starts integration, and DONE rises
+    just after the 256th edge that follows, which loads the word.
+    """
     time = column(table, "time")
     resets = crossings(time, column(table, "rstint"), level, "fall")
     resets = resets[resets < done_time]
     if len(resets) == 0:
         raise MeasureError("RSTINT never falls before DONE")
-    falls = crossings(time, column(table, "clk"), level, "fall")
-    falls = falls[falls > resets[-1]][:transfer.CYCLES]
-    if len(falls) < transfer.CYCLES or falls[-1] > done_time:
-        raise MeasureError("fewer than 256 falling CLK edges between RSTINT and DONE")
-    bits = [int(value > level) for value in at(time, column(table, "bit"), falls)]
+    rises = crossings(time, column(table, "clk"), level, "rise")
+    rises = rises[rises > resets[-1]][:transfer.CYCLES]
+    if len(rises) < transfer.CYCLES or rises[-1] > done_time:
+        raise MeasureError("fewer than 256 rising CLK edges between RSTINT and DONE")
+    bits = [int(value > level) for value in at(time, column(table, "bit"), rises)]
     return transfer.decimate(bits)
 
 
@@ -175,18 +179,18 @@ def bitstream_word(table, level, done_time):
 # ---------------------------------------------------------------------------
 
 def decisions(table, level):
-    """x2' before each strobe of an integrating cycle, with the BIT that the next falling CLK edge registers."""
+    """x2' before each strobe of an integrating cycle, with the BIT that the next rising CLK edge registers."""
     time = column(table, "time")
     strobes = crossings(time, column(table, "strobe"), level, "rise")
     strobes = strobes[strobes - STROBE_LEAD > time[0]]
     strobes = strobes[at(time, column(table, "rstint"), strobes) < level]
-    falls = crossings(time, column(table, "clk"), level, "fall")
-    following = numpy.searchsorted(falls, strobes)
-    strobes, following = strobes[following < len(falls)], following[following < len(falls)]
+    rises = crossings(time, column(table, "clk"), level, "rise")
+    following = numpy.searchsorted(rises, strobes)
+    strobes, following = strobes[following < len(rises)], following[following < len(rises)]
     if len(strobes) == 0:
         raise MeasureError("no strobe in an integrating cycle")
     x2 = at(time, column(table, "x2"), strobes - STROBE_LEAD)
-    bits = at(time, column(table, "bit"), falls[following]) > level
+    bits = at(time, column(table, "bit"), rises[following]) > level
     return strobes, x2, bits
 
 
@@ -308,17 +312,6 @@ def residue_read(table, level, cycles, conversion=0):
 # Power-up
 # ---------------------------------------------------------------------------
 
-def convergence_factor(samples):
-    """Per-cycle factor of a geometric approach, from successive differences of samples one cycle apart."""
-    steps = numpy.diff(numpy.asarray(samples, dtype=float))
-    if len(steps) < 3:
-        raise MeasureError("too few cycles to fit a convergence factor")
-    usable = numpy.abs(steps[:-1]) > 1e-9
-    if numpy.count_nonzero(usable) < 2:
-        raise MeasureError("the samples do not move")
-    return float(numpy.median(steps[1:][usable] / steps[:-1][usable]))
-
-
 def powerup_figures(table, level, volts):
     """First word after power-up, its code error, the decisions, and the common-mode feedback at release."""
     time = column(table, "time")
@@ -328,8 +321,6 @@ def powerup_figures(table, level, volts):
     if len(released) == 0:
         raise MeasureError("RSTINT never falls before the first DONE")
     release = released[-1]
-    rises = crossings(time, column(table, "clk"), level, "rise")
-    holdoff = rises[rises < release - 1e-9]
     figures = {
         "word": read[0],
         "error_lsb": float(transfer.word_to_code(read[0]) - transfer.volts_to_code(volts)),
@@ -338,7 +329,6 @@ def powerup_figures(table, level, volts):
         value = column(table, node)
         final = at(time, value, done[0])
         figures[node + "_offset_mv"] = float(at(time, value, release) - final) * 1e3
-        figures[node + "_factor"] = convergence_factor(at(time, value, holdoff[-12:] - 10e-9))
     strobes, x2, bits = decisions(table, level)
     first = strobes < done[0]
     figures["decision_errors"], _ = decision_errors(x2[first], bits[first])
@@ -458,8 +448,7 @@ def run_conversion(arguments, table, level):
 def run_powerup(arguments, table, level):
     figures = powerup_figures(table, level, arguments.input)
     print(f"* first word {figures['word']}  code {transfer.word_to_code(figures['word'])}")
-    for name in ("error_lsb", "decision_errors", "cmfb1_offset_mv", "cmfb2_offset_mv",
-                 "cmfb1_factor", "cmfb2_factor"):
+    for name in ("error_lsb", "decision_errors", "cmfb1_offset_mv", "cmfb2_offset_mv"):
         show(name, float(figures[name]))
 
 

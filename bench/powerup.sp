@@ -17,7 +17,7 @@ lorsig powerup: first conversion after a supply ramp
 .param vin   = 0.3
 * hold-off of the decimator in cycles, as in the RTL, two synchronizer cycles,
 * two reset cycles and 256 integrating cycles
-.param holdoff = 64
+.param holdoff = 16
 .csparam tstop = {0.9 * tramp + (holdoff + 264) * tclk}
 
 * ----------------------------------------------------------------------------
