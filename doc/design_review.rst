@@ -9,7 +9,9 @@ The architecture plan was reviewed before any design work by reviewers who had n
 concrete cases through the plan at the typical corner, at the limits and mode changes, and against its
 budgets, and reported only faults that they could show with a failing case. The plan was then fixed. A
 second reading of the plan and the specification added case R1, which nothing had simulated when it was
-found, and the first logic and loop runs found R2 and R3. Every later change of the architecture is reviewed in the same way, and the first cut and the shortened hold-off were (sections 3 and 4).
+found, and the first logic and loop runs found R2 and R3. Every later change of the architecture is reviewed in the same way. The first cut and the
+shortened hold-off were (sections 3 and 4), and so were the built converter and its preset
+common-mode start (sections 5 and 6).
 
 2. Findings
 ===========
@@ -34,8 +36,9 @@ that covers it. A finding whose test is not built yet is on the pending list (si
      - high
      - In P1 the top plates of each pair (Cs1, Cs2, Cd2) are shorted to each other and float, so the
        common-mode charge of each pair is conserved. The reset cycles set the summing nodes to VREF.
-     - dc_transfer prints sum_cm_v for both integrators at the last cycle of every conversion, at every
-       corner. The OTA loop benches bias the inputs at 0.9 V.
+     - transfer prints sum_cm_v for both integrators at the last cycle of every conversion, at every
+       corner, and the row sum_cm_v holds it within 0.85 to 0.95 V. The OTA loop benches bias the
+       inputs at 0.9 V.
    * - DR2
      - An ordinary NMOS follower in the Miller buffer needs about 0.65 V from gate to the sink's rail at
        slow_cold, so it stops below an output of 0.65 V while integrator 1 reaches 0.56 V at 0.6 V
@@ -44,7 +47,7 @@ that covers it. A finding whose test is not built yet is on the pending list (si
      - The follower is a wide nfet_01v8_lvt or a native device, with Vgs plus the sink's saturation
        voltage at most 0.45 V at slow_cold with the burst.
      - ota1_loop and ota2_loop print pm_swing_deg with the output held at each end of its swing, at every
-       corner. dc_transfer converts at -0.6 and +0.6 V at slow_cold.
+       corner. transfer converts at -0.6 and +0.6 V at slow_cold.
    * - DR3
      - In weak inversion the first stage slews at only 2 pi GBW 2 n UT, and the follower's output
        resistance with Cc places a zero near 0.67 GBW. The resulting doublet settles in about 1.8 us at tt
@@ -59,7 +62,9 @@ that covers it. A finding whose test is not built yet is on the pending list (si
        that edge counts each decision one cycle late, which moves the word at 0 V by up to 21 LSB and
        stays inside the conversion and offset limits. A non-blocking acc2 <= acc2 + acc1 does the same.
      - high
-     - BIT is registered on the falling CLK edge, and acc2 adds the updated acc1 plus BIT (see R2).
+     - BIT was first registered on the falling CLK edge, which RB1 found to be the comparator's own
+       reset edge. Each decision is now counted on the next rising CLK edge, with the weight 257 - k
+       from the cycle count, and D loads the last decision on its own edge.
      - The Icarus testbench changes BIT 20 ns after each rising edge and checks one-hot streams
        (b[0] gives 257, b[255] gives 2) and all ones (33152). The conversion bench prints word_error, the
        word against the decimation of its own BIT waveform (row conversion_typical).
@@ -68,11 +73,12 @@ that covers it. A finding whose test is not built yet is on the pending list (si
        start, so the first cycles run with starved OTAs and the word moves by 55 LSB. With START held high
        DONE never falls, so a host that waits for an edge reads only the first word.
      - medium
-     - RSTINT stays high and START is ignored for 64 cycles after RST_N. D holds its word until the next
-       is loaded, and START during a conversion is ignored.
+     - RSTINT stays high for a hold-off after RST_N (64 cycles, now 16 with the preset common-mode
+       start of RB3), and a START in it is kept (FC12). D holds its word until the next is loaded, and
+       START during a conversion is ignored.
      - Icarus testbench cases for START held high, START during a conversion, RST_N at an arbitrary
-       cycle and the 64-cycle hold-off. The power-up conversion at slow_cold with 1 us and 1 ms ramps is
-       not built yet and is on the pending list.
+       cycle and the hold-off. The power-up conversions at slow_cold and fast_hot with 1 us and 1 ms
+       ramps are ``make powerup``.
    * - DR6
      - With 36 ms a timepoint for the decimator as transistors and 200 to 300 timepoints a cycle, the
        conversion bench takes 30 to 55 minutes on one core, and CI takes about an hour.
@@ -110,12 +116,12 @@ that covers it. A finding whose test is not built yet is on the pending list (si
    * - R3
      - A comparator decision that resolves after CLK falls changes BIT in P2. The decimator has then
        counted the old decision while the DAC applies the new one, and the word moves by the weight of
-       that cycle. The first dc_transfer run at tt read 34 LSB of nonlinearity and a code error of
+       that cycle. The first run of the transistor conversions at tt read 34 LSB of nonlinearity and a code error of
        51 LSB at +0.6 V from such cycles.
      - high
      - The comparator ends in a latch that is transparent only while the strobe is high, so BIT is
        frozen through P2 and the DAC and the count use one decision.
-     - dc_transfer rows inl, conversion and offset at every corner, and conversion.word_error.
+     - transfer rows inl, conversion and offset at every corner, and conversion.word_error.
 
 One point raised in the review was found not to be a fault. A bench that prints a figure for two phases or
 two ramps is judged on both values, so the worse one is never lost.
@@ -159,7 +165,7 @@ with the test or run that now covers each, or the pending row where the part is 
      - Every timing aid is tied to the clock period by expression. The conversion benches print
        decision_errors, the count of decisions against the sign of x2' at the strobe.
      - Rows inl, gain_error and conversion at slow_cold. Row decision_errors of the project's own at
-       every corner in dc_transfer; the conversion bench prints the same count at tt as a record.
+       every corner in transfer. The conversion bench prints the same count at tt as a record.
    * - FC3
      - The ten offset samples read up to +11.86 mV, mostly through the drifting timing aid. With it
        fixed they read -5.07 to +2.92 mV. The largest term left was ota1's first-stage loads, whose
@@ -279,10 +285,170 @@ RST_N at any phase and the run-time arithmetic, with one power-up run of two mod
      - Every bench's first START follows the hold-off. The power-up run holds START high from the
        release at slow_cold and fast_hot with 1 us and 1 ms ramps, and prints both feedback nodes'
        offsets at release and the first word's error.
-     - ``make powerup``, recorded, and the first conversion of dc_transfer at every corner.
+     - ``make powerup``, recorded, and the first conversion of transfer at every corner.
    * - R8
      - The design notes gave 0.92 a cycle for ota1's common-mode feedback, which would leave 22% of the
        initial error after 18 cycles. The run at slow_cold gives 0.83 and 0.87.
      - low
      - The measured factor of each OTA at each corner is recorded with its run.
      - ``make powerup``, recorded in the design notes.
+
+5. Review of the built converter
+================================
+
+With every row met in the CI run on commit 30e7dae, the built converter was read as netlists, layout
+and run records, and its CI was rerun in a clean clone on a second machine. The findings and what now
+covers each are below. RB5 to RB8 and RB14 concern the drawing of the first integrator and its output
+stage, which are not rebuilt yet, so each stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RB1
+     - BIT was counted on the falling CLK edge, which is the comparator's own reset edge. At fast_hot
+       with CLK from a kit buffer, BIT changed 0.8 to 1 ns before that edge, with 6 to 18 wrong
+       decisions a conversion and a first word 42 LSB off. The co-simulated benches sample at the CLK
+       crossing and never show the order of the kit cells.
+     - high
+     - Each decision is counted on the next rising CLK edge, where it has been held through P2, and
+       D loads the last decision on its own edge.
+     - bit_timing bench (comparator, clock generator and the decimator's clock path and BIT registers
+       as kit transistors, CLK from a kit buffer) with rows bit_setup, bit_hold and
+       bit_strobe_clearance at every corner, and the fault count_falling_edge.patch. ``make powerup``
+       at fast_hot still reads wrong decisions (pending row adc:spec:decision_errors).
+   * - RB2
+     - CI did not land on a slower machine (2 h 13 min, 733 core-minutes) and took 317 core-minutes on
+       the recorded one. dc_transfer and the model bench simulated the same three conversions.
+     - high
+     - One transfer bench for the conversions and the model, 64-cycle offset samples read from their
+       residue, a 16-cycle hold-off and a decimator without acc1.
+     - README run-time table. The two-core run is on the pending list (run_time).
+   * - RB3
+     - The common-mode feedback converged by 0.92 and 0.944 a cycle, so a 16-cycle hold-off left
+       integrator 2 at 0.13 V at fast_hot. Its reference vbn left the outputs tens of millivolts high.
+     - medium
+     - cmfb is preset during reset to a replica of the sink bias at the output stage's current, which
+       is also the feedback's P1 reference. The hold-off is 16 cycles.
+     - transfer prints sum_cm_v (row) and out_cm_v at every corner, and the offset samples start after
+       the short hold-off. The replica's residual error is on the pending list (replica_tracking).
+   * - RB4
+     - RSTINT and P2 fell on the same edge through different chains, so x1' started each conversion
+       3.9 to 10.9 mV off at slow_cold.
+     - medium
+     - RST is released through a kit latch that opens only after P2D has fallen and before P1 rises
+       (RB10).
+     - clockgen rows rst_after_p2d, rst_before_p1 and rst_set at every corner. transfer prints
+       x1_start_mv for each conversion.
+   * - RB5
+     - The halves of ota1 are not drawn alike (folp and foln 71.0 and 81.6 fF), the loads are not
+       common-centroid and the mirrors are not around their references.
+     - high
+     - Not built. ota1 is to be redrawn about one axis.
+     - Pending row layout_halves.
+   * - RB6
+     - No guard ring, and VDD and VSS are 0.3 um tracks about 240 um long.
+     - medium
+     - Not built.
+     - Pending row layout_rings.
+   * - RB7
+     - The layout script has a general router and places unnamed devices without a word.
+     - medium
+     - Not built.
+     - Pending row layout_script.
+   * - RB8
+     - The class-A output stage makes ota1 draw 10.8 uA against its 4.9 uA budget, so the converter
+       misses the 20 uW stretch row.
+     - medium
+     - Not built. The preset and replica add about 0.4 uA.
+     - Pending row power_stretch.
+   * - RB9
+     - The decimator's transistor netlist alone read its word 59 high while the whole conversion read
+       it right.
+     - medium
+     - ``make netlist-check`` lists acc2 at every counting edge and the first wrong count.
+     - ``make netlist-check``, recorded in the design notes. Pending row netlist_check until its
+       cause is stated.
+   * - RB10
+     - Holding the phases off through reset leaves the bottom plates floating, and releasing RST in
+       mid-P1 leaves Cs1 without its P2 common-mode charge.
+     - high
+     - The phases run through reset, and RST falls after P2D has fallen and before P1 rises.
+     - Row sum_cm_v of transfer at every corner, and the clockgen rows of RB4.
+   * - RB11
+     - The levers first named could not reach the run-time targets.
+     - high
+     - The levers of the architecture's budget section with their reach, and the residue-read offset
+       samples held to the whole conversion within 0.1 mV.
+     - Row offset_read of transfer at every corner, and the README run-time table.
+   * - RB12
+     - The targets did not cover the machines that they claimed, and a time-out of three times a
+       run is shorter than that run on the slower machine.
+     - high
+     - Every bench's time-out is at least four times its idle run, and the README states which
+       machines the budget does not cover.
+     - signoff/adc.toml time-outs and the README.
+   * - RB13
+     - The logic fault patched acc1, which no longer exists, and a falling-edge count has no old
+       timing to restore once counting moves.
+     - medium
+     - A weight of 256 - k in the new recurrence, and a count back on the falling edge with the
+       decimator netlist rebuilt by the fault's build step.
+     - Faults weight_256.patch (logic_bench) and count_falling_edge.patch (bit_strobe_clearance).
+   * - RB14
+     - A 2 by 2 load quad cannot be common-centroid and mirrored about one axis at once.
+     - medium
+     - Not built. Each load is to be two instances in two rows.
+     - Pending row layout_halves.
+
+6. Review of the preset common-mode start
+=========================================
+
+The preset of the common-mode feedback and the 16-cycle hold-off were reviewed by a reviewer who had no
+part in them. It worked the bias start-up after a 1 ms ramp at slow_cold, the replica's tracking at the
+corners and the ends of the swing, the charge of the preset switch, the stability of the common-mode
+loop and the reset sequences, with operating-point runs of ota1 and ota2 at slow_cold and fast_hot, the
+Icarus testbench on the changed RTL, and the recorded waveforms of the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CS1
+     - With a 16-cycle hold-off, the testbench's reset case raised START 20 cycles after the release,
+       after the hold-off, so integration began at edge 23 instead of 21 and logic_bench failed.
+     - high
+     - The case raises START at half the hold-off, so it stays inside it for any length.
+     - Rows logic_bench and logic_reset, and the gate-level testbench.
+   * - CS2
+     - With the outputs held at VREF in reset, the replica pair carries 0.103 of the output current at
+       fast_hot and 0.125 at slow_cold against 0.113, so cmfb is released 4.7 and -4.3 mV off its
+       settled value in ota1 and ota1's output common mode steps by about 13 mV. No row fails and the
+       first words are within 2 LSB.
+     - low
+     - The device comments now give the measured share. A replica at the output devices' own L and
+       drain voltage is not built.
+     - transfer's sum_cm_v and out_cm_v at every corner. Pending row replica_tracking.
+   * - CS3
+     - The power-up bench and the co-simulation check kept a 64-cycle hold-off, and the power-up
+       run's feedback factors no longer measure anything once cmfb is held through the hold-off.
+     - low
+     - Both benches take the RTL's hold-off, which ``make powerup`` and ``make cosim-check`` check,
+       and the factors are dropped.
+     - ``make powerup`` and ``make cosim-check``.
+
+Checked and sound: the hold-off ends about 70 us after a release at 90% of a 1 ms ramp at slow_cold,
+with integration at 98% of the supply and the bias started within 2.2 us; the output common mode moves
+by at most 0.35 mV over the swing; the preset switch's charge moves cmfb by about 1 mV; vrep meets cmfb
+only in reset, when the outputs are pinned, so it forms no loop; VREF moves by under 1 mV with the
+replica's current in reset.
