@@ -32,16 +32,17 @@ The ports of the top cell adc (spice/adc.spice) are listed below.
 ## 3. Timing
 
 Phase 1 of the loop follows CLK high and phase 2 CLK low. The comparator is strobed just after each
-rising CLK edge, and the decimator registers its decision on the falling edge. The loop benches drive
-CLK through 1 kOhm with edges of 0.5 ns.
+rising CLK edge and holds its decision through P1 and the following P2, and the decimator registers it
+on the next rising edge, where it has been held for a whole cycle and the next strobe is at least 13 ns
+away. The loop benches drive CLK through 1 kOhm with edges of 0.5 ns.
 
 | Event | Timing |
 |---|---|
 | RST_N low | clears the decimator at once. RST_N must stay low until VDD is within its range, as the SoC's power-on reset holds it. |
-| RST_N release | passes two synchronizer flops, then a hold-off of 64 cycles (248 us) keeps the integrators reset while the bias and the common-mode feedback start |
+| RST_N release | passes two synchronizer flops, then a hold-off of 16 cycles (62 us) keeps the integrators reset while the bias starts. The common-mode feedback of both OTAs is preset through every reset, so it needs no settling time of its own. |
 | START | sampled on a rising CLK edge. A START during the hold-off, or in the two synchronizer cycles after the release, is kept and starts the first conversion when the hold-off ends. A START during a conversion is ignored. |
-| Conversion | 2 reset cycles and 256 integrating cycles, 258 cycles (1 ms). BIT is registered on each falling CLK edge. |
-| D and DONE | D is loaded and DONE rises on the rising edge that ends the 256th integrating cycle. D holds its word until the next one is loaded. |
+| Conversion | 2 reset cycles and 256 integrating cycles, 258 cycles (1 ms). The reset of the integrators ends in the P2 state, after P2D has fallen and before P1 rises. Each decision is registered on the rising CLK edge after its strobe. |
+| D and DONE | D is loaded, with the last decision, and DONE rises on the rising edge that ends the 256th integrating cycle. D holds its word until the next one is loaded. |
 | DONE falls | at the START that a conversion from idle takes, or as integration begins when START is held high |
 
 With START held high the converter runs back to back, and every word gives exactly one rising edge of
