@@ -27,12 +27,22 @@ lorsig powerup: first conversion after a supply ramp
 VCLK  clk_s 0 pulse(0 {vdd} {tclk / 2} {tedge} {tedge} {tclk / 2 - tedge} {tclk})
 VIN   vin 0 {vin}
 
-* timepoints across the strobe, as in the bench harness
+* timepoints across the strobe, as in the bench harness, and across the
+* falling CLK edge
+* With the default step across the falling edge, BIT changed there in 8 of
+* 257 integrating cycles at fast_hot (x2' 170 to 357 mV from zero), as the
+* comparator's precharge and its latches were solved in one step of about
+* 1 ns. Corners 0.5 ns apart from 1 ns before to 8 ns after that edge keep
+* the step short there.
 VSTEP tstep 0 pwl(0 0 {tclk / 2} 0
 + {tclk / 2 + 11n} 0 {tclk / 2 + 12n} 0 {tclk / 2 + 13n} 0 {tclk / 2 + 14n} 0 {tclk / 2 + 15n} 0
 + {tclk / 2 + 16n} 0 {tclk / 2 + 17n} 0 {tclk / 2 + 18n} 0 {tclk / 2 + 19n} 0 {tclk / 2 + 20n} 0
 + {tclk / 2 + 21n} 0 {tclk / 2 + 22n} 0 {tclk / 2 + 23n} 0 {tclk / 2 + 24n} 0 {tclk / 2 + 25n} 0
 + {tclk / 2 + 26n} 0 {tclk / 2 + 27n} 0 {tclk / 2 + 28n} 0 {tclk / 2 + 29n} 0
++ {tclk - 1n} 0 {tclk - 0.5n} 0 {tclk} 0 {tclk + 0.5n} 0 {tclk + 1n} 0
++ {tclk + 1.5n} 0 {tclk + 2n} 0 {tclk + 2.5n} 0 {tclk + 3n} 0 {tclk + 3.5n} 0
++ {tclk + 4n} 0 {tclk + 4.5n} 0 {tclk + 5n} 0 {tclk + 5.5n} 0 {tclk + 6n} 0
++ {tclk + 6.5n} 0 {tclk + 7n} 0 {tclk + 7.5n} 0 {tclk + 8n} 0
 + {3 * tclk / 2} 0) r={tclk / 2}
 RSTEP tstep 0 1meg
 
