@@ -30,7 +30,8 @@ DEAD_BAND = 2e-3
 X1_SCALE = 0.5
 X2_SCALE = 0.4
 
-# integrating cycles of the offset bench's short sample
+# integrating cycles of the short offset read, which transfer records
+# against the whole conversion
 OFFSET_CYCLES = 64
 
 
@@ -398,8 +399,9 @@ def transfer_figures(inputs, table, level):
         show("x1_start_mv", float(value) * 1e3)
     show_decisions(table, level)
 
-    # The offset samples read only the first OFFSET_CYCLES of a conversion,
-    # so the 0 V conversion is read that way too and held to its whole read.
+    # A read of the first OFFSET_CYCLES of the 0 V conversion, recorded against
+    # the read of the whole conversion. It agrees at the nominal draw but not
+    # in every mismatch sample, so the offset samples run whole conversions.
     zero = inputs.index(0.0) - len(inputs)
     short = residue_read(table, level, OFFSET_CYCLES, zero)["conversion"] * 1e3
     whole = residue_read(table, level, transfer.CYCLES, zero)["conversion"] * 1e3
@@ -458,7 +460,7 @@ def main(argv=None):
     parser.add_argument("--inputs", default="-0.6,0,0.6")
     parser.add_argument("--input", type=float, default=0.3)
     parser.add_argument("--vdd", type=float, default=None)
-    parser.add_argument("--cycles", type=int, default=OFFSET_CYCLES)
+    parser.add_argument("--cycles", type=int, default=transfer.CYCLES)
     parser.add_argument("--file", default=None)
     arguments = parser.parse_args(argv)
 

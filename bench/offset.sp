@@ -1,4 +1,4 @@
-lorsig offset: 64 integrating cycles at 0 V, decimator co-simulated
+lorsig offset: one whole conversion at 0 V, decimator co-simulated
 
 * ----------------------------------------------------------------------------
 * Bench
@@ -11,9 +11,13 @@ lorsig offset: 64 integrating cycles at 0 V, decimator co-simulated
 .param n1 = {holdoff}
 * START falls in the hold-off's last cycles, since RST_N's release passes two
 * synchronizer flops first, and starts the conversion at the first idle edge.
-* RSTINT falls 4.5 cycles after the hold-off, and the run ends a cycle and a
-* half after the strobe of integrating cycle 64, which reads the final x2'.
-.csparam tstop = {(n1 + 70) * tclk}
+* RSTINT falls 4.5 cycles after the hold-off, and the run ends just after
+* the conversion, whose final states are read before RSTINT rises.
+* A read of the first 64 cycles agreed with the whole conversion at the
+* nominal draw but read 16.2 mV against 5.4 mV in one mismatch sample, where
+* integrator 1's input offset settles over about 100 cycles after the reset
+* (design notes, section 8), so every sample runs the whole conversion.
+.csparam tstop = {(n1 + 262) * tclk}
 
 VSTART start_s 0 pwl(0 0
 + {n1 * tclk} 0 {n1 * tclk + tedge} {vdd} {(n1 + 1) * tclk} {vdd} {(n1 + 1) * tclk + tedge} 0)

@@ -65,26 +65,9 @@ xp2f   p2_lr  VSS VSS VDD VDD p2_fb  sky130_fd_sc_hd__inv_1 $ one NOR input
 * Reset
 * ----------------------------------------------------------------------------
 
-* RSTINT falls a few gate delays after a rising CLK edge, through the
-* decimator's clock tree and a flip-flop, while P2D falls on the same edge
-* through this chain, so the two race. Every reset must end in the P2 state,
-* so the release passes a latch that is open only while CLK is high, P2D has
-* fallen and P1 is low, in the non-overlap interval after the rising edge.
-* RSTINT clears the latch at once, so RST still rises without waiting.
 xrsta  RSTINT VSS VSS VDD VDD rst_a  sky130_fd_sc_hd__inv_1 $ one light load for the decimator output
-
-* Release window
-* The latch and the RST buffers alone follow P2D by about 0.6 ns, so the
-* window opens from a copy of P2D delayed by the bottom-plate RC, which keeps
-* the release 1 ns clear of P2D at every corner.
-xrps   P2D    VSS VSS VDD VDD rst_ps sky130_fd_sc_hd__inv_1 $ drives the RC only
-xrpr   rst_ps rst_pr VSS sky130_fd_pr__res_high_po_0p35 l=45 $ as the bottom-plate delay
-xrpc   rst_pr VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as the bottom-plate delay
-xrpd   rst_pr VSS VSS VDD VDD rst_p2d sky130_fd_sc_hd__inv_1 $ small input keeps the crowbar on the slow ramp low
-xrwin  clk_b rst_p2d P1 VSS VSS VDD VDD rst_win sky130_fd_sc_hd__nor3_1 $ opens the latch in the window alone
-xrlat  rst_a rst_win rst_a VSS VSS VDD VDD rst_run sky130_fd_sc_hd__dlrtp_1 $ passes the release, cleared by RSTINT
-xrst   rst_run VSS VSS VDD VDD RST   sky130_fd_sc_hd__inv_2 $ reset switch gates of both integrators
-xrstb  rst_run VSS VSS VDD VDD RSTB  sky130_fd_sc_hd__buf_2 $ as RST
+xrst   rst_a  VSS VSS VDD VDD RST    sky130_fd_sc_hd__inv_2 $ reset switch gates of both integrators
+xrstb  RSTINT VSS VSS VDD VDD RSTB   sky130_fd_sc_hd__inv_2 $ as RST
 
 * Wire loads (estimates)
 cw1  clk_b  VSS 2f
@@ -101,10 +84,6 @@ cw11 p1_dnb VSS 2f
 cw12 p2_dnb VSS 2f
 cw13 p1_fb  VSS 3f
 cw14 p2_fb  VSS 3f
-cw15 rst_a  VSS 2f
-cw16 rst_win VSS 2f
-cw17 rst_run VSS 2f
-cw18 rst_ps  VSS 2f
-cw19 rst_p2d VSS 2f
+cw15 rst_a  VSS 1f
 
 .ends clockgen

@@ -600,7 +600,7 @@ def test_residue_refuses_a_bit_between_levels():
 
 def test_offset_command(tmp_path, capsys):
     write_table(tmp_path / "waves.txt", residue_waves([-2.5e-3], cycles=66))
-    assert measure.main(["offset", "--vdd", "1.8", "--file", str(tmp_path / "waves.txt")]) == 0
+    assert measure.main(["offset", "--cycles", "64", "--vdd", "1.8", "--file", str(tmp_path / "waves.txt")]) == 0
     out = capsys.readouterr().out
     assert out.count("offset_mv = ") == 1
     assert f"offset_mv = {whole_reading(-2.5e-3) * 1e3:.6g}" in out
@@ -610,11 +610,11 @@ def test_offset_command_fails_on_bad_input(tmp_path):
     table = residue_waves([-2.5e-3], cycles=66)
     del table["strobe"]
     write_table(tmp_path / "waves.txt", table)
-    assert measure.main(["offset", "--vdd", "1.8", "--file", str(tmp_path / "waves.txt")]) == 1
+    assert measure.main(["offset", "--cycles", "64", "--vdd", "1.8", "--file", str(tmp_path / "waves.txt")]) == 1
     write_table(tmp_path / "waves.txt", residue_waves([-2.5e-3], cycles=40))
-    assert measure.main(["offset", "--vdd", "1.8", "--file", str(tmp_path / "waves.txt")]) == 1
+    assert measure.main(["offset", "--cycles", "64", "--vdd", "1.8", "--file", str(tmp_path / "waves.txt")]) == 1
     write_table(tmp_path / "waves.txt", residue_waves([-2.5e-3], cycles=66))
     lines = (tmp_path / "waves.txt").read_text().splitlines()
     lines[200] = lines[200].replace("e", "x", 1)
     (tmp_path / "waves.txt").write_text("\n".join(lines))
-    assert measure.main(["offset", "--vdd", "1.8", "--file", str(tmp_path / "waves.txt")]) == 1
+    assert measure.main(["offset", "--cycles", "64", "--vdd", "1.8", "--file", str(tmp_path / "waves.txt")]) == 1
