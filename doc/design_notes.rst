@@ -1107,3 +1107,83 @@ cores, ota1 and sampler1 extracted.
      - x1' moves by 6.7 mV within each P1 before it settles.
      - Every read of x1' is taken at the end of P1, just before the falling CLK edge.
      - offset at tt, 64-cycle
+   * - The 64-cycle offset read gave 16.2 mV in mismatch sample 1 at tt, against 5.46 mV for the
+       whole conversion of the same sample (5.42 mV read from its residue)
+     - Read over 64, 128 and 256 cycles, integrator 1's input offset came out 13.7, 5.2 and 2.4 mV,
+       so the loop did not hold the constant offset that the read assumes. The same tree carried the
+       reset release latch of section 9, which raised RST in mid-conversion at tt.
+     - The offset samples run whole conversions, read from their decisions and the start and final
+       states of both integrators over all 256 cycles. transfer still prints the 64-cycle read of its
+       0 V conversion against the whole read as a record (offset_agreement_mv).
+     - offset, tt, samples 1 and 2, whole and 64-cycle, CI attempt on commit b042c14
+
+9. Decision timing, reset release and the decimator
+===================================================
+
+The decimator now counts each decision on the next rising CLK edge and derives the weight 257 - k
+from its cycle count, without acc1. The failures below were met on the way. Runs were made on
+24 December with 3 to 8 other runs on the 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Run
+   * - The falling-edge design read BIT 0.78 ns before the sampling clock at tt and 0.79 to 0.81 ns
+       at fast_hot, the race of the built converter's review
+     - ngspice stepped about 1 ns across the falling CLK edge, and the comparator's latch flipped
+       inside that step. With corners 0.5 ns apart across each CLK edge, BIT stayed within 3 mV
+       through the falling edge at fast_hot.
+     - Each decision is counted on the next rising edge, where it has been held for a cycle. The
+       bit_timing bench holds corners across both edges and prints the clearance from the sampling
+       edge to the strobe (13.3 ns at fast_hot).
+     - bit_timing, three corners, before and after
+   * - make powerup at fast_hot gave 8 decisions against x2' of +170 to +357 mV and a first word
+       1 LSB off
+     - BIT changed about 1.9 us after the strobe, at the falling CLK edge, inside one long step.
+     - Corners 0.5 ns apart across the falling CLK edge in bench/powerup.sp. The same run then read
+       0 LSB and no wrong decision (1,008 s, 119,788 timepoints).
+     - powerup_1us, fast_hot
+   * - bit_timing left BIT stuck high with no corners in the strobe window
+     - The comparator's regeneration fell inside one step.
+     - Corners 8 to 34 ns after each rising edge.
+     - bit_timing, tt
+   * - A measure with td that starts inside a step found the crossing early in that step
+     - ngspice interpolates the crossing from the step that holds td.
+     - Each search restarts 1 ns past the last crossing.
+     - bit_timing, tt
+   * - The decimator's transistor netlist alone read 22,217 against 22,187, first wrong at decision 1
+       (acc2 515 for 513), then single-bit errors of 2 to 128
+     - BIT's 5 ns ramp 20 ns after the edge fell inside one step of about 1.18 ns, in which the master
+       latch of an acc2 flip-flop changed state with its clock steady and its D not yet moved. That
+       is a numerical jump. The whole conversion counted right because its strobe aid keeps the steps
+       near 0.3 ns where BIT changes.
+     - Corners 1 ns apart from 19 to 27 ns after every rising edge in flow/netlist_check.sp. The
+       rerun counted every step right and read 22,187 (3,687 s, 95,786 timepoints).
+     - ``make netlist-check``, tt, with acc2 listed at every counting edge
+   * - The reset release latch and its buffers followed P2D by only 0.65 ns at tt
+     - The latch and buffer delays alone.
+     - A copy of P2D delayed by the bottom-plate RC opens the window, 2.28, 4.56 and 1.69 ns after
+       P2D at tt, slow_cold and fast_hot.
+     - clockgen, three corners
+   * - With the release latch, transfer at tt read inl 37.7 LSB, offset 17.4 mV and code errors of
+       30 and 53 LSB
+     - RST rose in mid-conversion with RSTINT low throughout, in cycle 162 of the -0.6 V conversion
+       and in cycles of the 0 V one, so both integrators were reset inside a conversion. It began
+       about 15 ns after a falling CLK edge, where ngspice steps about 1 ns, and was not seen at
+       slow_cold or fast_hot.
+       Whether the latch's node jumped numerically or the window glitched was not found.
+     - The latch is taken out and RST follows RSTINT directly again, so the reset still ends before
+       P2D falls (pending row reset_release).
+     - transfer, tt, CI attempt on commit b042c14
+   * - The cosimulation check deck read 11,832 against 18,382
+     - It kept a hold-off of 16 while the RTL had 64, and its edges were off by two.
+     - The deck takes the RTL's hold-off, which ``make cosim-check`` checks.
+     - ``make cosim-check``
+   * - The testbench never checked the word of b[255] alone
+     - A reset came before the mid-cycle check of that case.
+     - One more cycle before the reset, so a lost last decision fails (D 0 against 2).
+     - logic, Icarus
