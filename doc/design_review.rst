@@ -320,14 +320,15 @@ stage, which are not rebuilt yet, so each stands on the pending list.
        D loads the last decision on its own edge.
      - bit_timing bench (comparator, clock generator and the decimator's clock path and BIT registers
        as kit transistors, CLK from a kit buffer) with rows bit_setup, bit_hold and
-       bit_strobe_clearance at every corner, and the fault count_falling_edge.patch. ``make powerup``
-       at fast_hot still reads wrong decisions (pending row adc:spec:decision_errors).
+       bit_strobe_clearance at every corner, and the fault count_falling_edge.patch. The power-up run
+       at fast_hot (1 us ramp) read no wrong decision once its steps across the falling edge were
+       bounded (design notes, section 9).
    * - RB2
      - CI did not land on a slower machine (2 h 13 min, 733 core-minutes) and took 317 core-minutes on
        the recorded one. dc_transfer and the model bench simulated the same three conversions.
      - high
-     - One transfer bench for the conversions and the model, 64-cycle offset samples read from their
-       residue, a 16-cycle hold-off and a decimator without acc1.
+     - One transfer bench for the conversions and the model, a 16-cycle hold-off and a decimator
+       without acc1. A 64-cycle offset read was tried and not adopted (RB11).
      - README run-time table. The two-core run is on the pending list (run_time).
    * - RB3
      - The common-mode feedback converged by 0.92 and 0.944 a cycle, so a 16-cycle hold-off left
@@ -341,10 +342,10 @@ stage, which are not rebuilt yet, so each stands on the pending list.
      - RSTINT and P2 fell on the same edge through different chains, so x1' started each conversion
        3.9 to 10.9 mV off at slow_cold.
      - medium
-     - RST is released through a kit latch that opens only after P2D has fallen and before P1 rises
-       (RB10).
-     - clockgen rows rst_after_p2d, rst_before_p1 and rst_set at every corner. transfer prints
-       x1_start_mv for each conversion.
+     - A kit latch that passed the release only after P2D had fallen and before P1 rose put RST 1.7
+       to 4.6 ns after P2D, but raised RST in mid-conversion at tt, so it was taken out.
+     - clockgen prints rst_after_p2d_ns and rst_before_p1_ns at every corner, and transfer prints
+       x1_start_mv for each conversion. Pending row reset_release.
    * - RB5
      - The halves of ota1 are not drawn alike (folp and foln 71.0 and 81.6 fF), the loads are not
        common-centroid and the mirrors are not around their references.
@@ -378,14 +379,16 @@ stage, which are not rebuilt yet, so each stands on the pending list.
      - Holding the phases off through reset leaves the bottom plates floating, and releasing RST in
        mid-P1 leaves Cs1 without its P2 common-mode charge.
      - high
-     - The phases run through reset, and RST falls after P2D has fallen and before P1 rises.
-     - Row sum_cm_v of transfer at every corner, and the clockgen rows of RB4.
+     - The phases run through reset. RST still falls about 2 ns before P2D (RB4).
+     - Row sum_cm_v of transfer at every corner. Pending row reset_release.
    * - RB11
      - The levers first named could not reach the run-time targets.
      - high
-     - The levers of the architecture's budget section with their reach, and the residue-read offset
-       samples held to the whole conversion within 0.1 mV.
-     - Row offset_read of transfer at every corner, and the README run-time table.
+     - The levers of the architecture's budget section with their reach. The 64-cycle residue read
+       agreed within 0.05 mV on four mismatch samples before the preset start, but read 16.2 mV
+       against 5.4 mV in one sample after it, so the samples stay whole conversions.
+     - transfer prints the 64-cycle read of its 0 V conversion against the whole read at every
+       corner. README run-time table and pending row run_time.
    * - RB12
      - The targets did not cover the machines that they claimed, and a time-out of three times a
        run is shorter than that run on the slower machine.
