@@ -1187,3 +1187,9 @@ from its cycle count, without acc1. The failures below were met on the way. Runs
      - A reset came before the mid-cycle check of that case.
      - One more cycle before the reset, so a lost last decision fails (D 0 against 2).
      - logic, Icarus
+   * - The conversion bench took 58.1 minutes against the 35-minute target, with 14% fewer timepoints
+     - The 16-cycle hold-off and the decimator without acc1 cut the timepoints from 76,310 to 65,970,
+       but each cost 52.9 ms under CI's load against 45.6 ms before. It ran at a load of 8 to 9 for
+       its first 35 minutes.
+     - None yet. The run time stays on the pending list.
+     - conversion, tt, CI run on commit adf0375

@@ -36,65 +36,73 @@ The datasheet, doc/datasheet.md, gives the pins and their timing, every row of t
 its figure at each corner and the source of that figure, the supply currents, the noise, the areas and
 the main curves. This section keeps what the datasheet does not: the run time and the layout.
 
-The figures come from `signoff run` in a clean clone (the CI script on commit 30e7dae, 24 December
+The figures come from `signoff run` in a clean clone (the CI script on commit adf0375, 24 December
 2026). The ota1 and settling figures, and every bench that holds the first integrator, use the
 extraction of the drawn sampler1 and ota1; ota2, the samplers' second stage, the comparator, the bias
 and the clock generator are schematics with estimated wire loads. The model's figures come from
-model/loop.py with the block figures of the model bench at each corner, and its clocked noise is an
+model/loop.py with the block figures of the transfer bench at each corner, and its clocked noise is an
 estimate from .noise. The limits are the specification's, and signoff/pending lists each row that is
 not met or not run.
 
-In that run both configurations ended SIGNOFF PASS: every row of the specification was met at every
-corner, and all four planted faults (three in signoff/adc.toml, one in signoff/integrator1.toml) were
-caught. The whole-ADC conversion with the decimator as its kit transistors (bench conversion, tt,
-+0.3 V, ota1 and sampler1 extracted, the other blocks schematic) read D = 22018, equal to the word of
-its own bitstream (error 1 LSB, no wrong decision), and measured 26.98 uW, so conversion_typical and
-power are judged in CI. The stretch goal of 20 uW is missed (pending item power_stretch). The model's
-SNDR is 79.0, 79.3 and 78.6 dB at tt, slow_cold and fast_hot, and it agrees with the transistors
-within 0.045 %FS. No decision went against x2' in dc_transfer at any corner.
+In that run signoff/integrator1.toml ended SIGNOFF PASS and signoff/adc.toml SIGNOFF OPEN. Every row of
+the specification was met at every corner, and all five planted faults (four in signoff/adc.toml, one
+in signoff/integrator1.toml) were caught. The one open row is decision_errors, a row of the project's
+own: transfer made 3 decisions of 768 against the sign of x2' at fast_hot, none at tt and slow_cold
+(pending). The whole-ADC conversion with the decimator as its kit transistors (bench conversion, tt,
++0.3 V) read D = 22016, equal to the word of its own bitstream (error 0 LSB), and measured 27.79 uW.
+The stretch goal of 20 uW is missed (pending item power_stretch). The model's SNDR is 79.0, 79.3 and
+78.6 dB at tt, slow_cold and fast_hot, and it agrees with the transistors within 0.037 %FS. The ten
+offset samples, each a whole conversion, read -3.40 to +3.62 mV.
 
 ## Run time
 
-That CI run took 3,506 s (58.4 minutes) of wall time on 8 cores, within the 60-minute budget, and
-317.0 core-minutes of user time (2.0 more of system time), against the 180 core-minute budget, which
-is missed by 77%. By each run's own clock, the ten offset samples took 93 core-minutes, the model bench
-82 (its block runs and three co-simulated conversions at each corner), dc_transfer 70 and the
-transistor conversion 58. The co-simulated runs took about 6.4 ms a timepoint there against 5.0 ms
-in the CI run before (commit 7b98002, 212.3 core-minutes without the conversion), although they took
-11 to 13% fewer timepoints; the cause of the slower timepoints was not established.
+The run-time budget is 45 minutes of wall time for CI on 8 cores, 160 core-minutes, and 35 minutes for
+the transistor conversion on one idle core. None is met yet (pending item run_time). The CI run above
+took 3,568 s (59.5 minutes) of wall time and 298.7 core-minutes of user time (1.8 more of system time),
+with a CI attempt on commit b042c14 beside it for its first 11 minutes. The table below gives each
+long bench's cost in that run, by `rusage all` in each run folder.
 
-The conversion bench simulates the whole ADC with the decimator as its 2,591 kit transistors (218
-cells, with the reset synchronizer and clock buffers). In that CI run it took 3,478 s (58.0 minutes)
-by `rusage all`, 76,310 timepoints (234 a cycle over the 326 cycles from the release of reset to the
-loaded word) and 337,438 Newton iterations, 45.6 ms a
-timepoint at a load of 7 to 8 on 8 cores. Run alone by `make conversion` on the same commit (24
-December, load about 1, with `make convert` beside it for its first 8 minutes), the same bench took
-3,063 s (51.1 minutes), 40.1 ms a timepoint, and read the same word and power. The target is 35
-minutes on one idle core (30 as the aim), which is missed by 16 minutes (46%), and the specification's
-aim of 30 minutes for CI is missed too.
+| Bench | Runs | Core-minutes | Timepoints a cycle | Time a timepoint |
+|---|---|---|---|---|
+| transfer (three conversions and block runs a corner) | 3 | 115.3 | 261 (800 cycles a run) | 8.5 ms |
+| offset (whole conversions, ten samples) | 10 | 118.0 | 263 (278 cycles a run) | 9.7 ms |
+| conversion (decimator as transistors) | 1 | 58.1 | 237 (278 cycles) | 52.9 ms |
+| settling | 3 | 9.5 | | 4.1 ms |
+| bit_timing | 3 | 4.4 | | 20.0 ms |
 
-What sets the bench's time (design notes, sections 4 and 5): three quarters of it is the evaluation
-of the decimator's transistors, which ngspice repeats at every Newton iteration although they switch
-only in the few nanoseconds after a clock edge; bypass, which skips a device whose voltages moved less
-than the tolerances, took a third off that load and reads the power 2.3% high against a run without
-it. The benches' clock has 0.5 ns edges, and ngspice still skipped the step cut at about one rising
-edge in eight, so the bench adds one corner 0.2 ns into every rising edge (eight corners an edge took
-13% more timepoints than two, and two 6% more than one). The comparator's strobe needs corners 1 ns apart, now nine around the first
-strobe's delay in every loop bench. The conversion bench takes a 200 ns maximum step, since it judges
-only its word against its own bitstream and the power, while the precision benches keep 50 ns, since
-there a 200 ns step moved a word by 8 LSB. The hold-off stays at 64 cycles, because 16 cycles left ota2's
-common-mode feedback unsettled at fast_hot. The levers left are fewer decimator transistors (the 56
-flip-flops are 1,472 of the 2,591, and ABC scripts saved at most 3.5%) and a faster common-mode start
-for a shorter hold-off, each a change of the architecture.
+The remaining benches, the faults and the build take the other 13 core-minutes or so. The conversion
+bench took 3,487 s (58.1 minutes): it ran at a load of 8 to 9 for its first 35 minutes and nearly alone
+after that. The CI attempt on commit b042c14 (which still had the reset release latch) took 3,879 s of
+wall time and 261.9 core-minutes, with its offset samples read from 64 cycles, and its conversion bench
+3,765 s. The CI run on commit 30e7dae, before this work, took 58.4 minutes and 317.0 core-minutes.
+
+The transfer bench took about a quarter less than the dc_transfer and model benches that it replaces (152
+core-minutes), and the 16-cycle hold-off and the decimator without acc1 (2,317 transistors against
+2,591) took 14% off the conversion bench's timepoints. Each timepoint cost more under CI's load than
+in the earlier runs, so the times a run did not fall as far as the counts. The short offset samples,
+which would have saved about 90 core-minutes, read one mismatch sample 10.8 mV off its whole conversion
+on the same tree (design notes, section 8), so the samples stay whole conversions. A run under
+`taskset -c 0,1`, as a 2-core machine would run CI, was not made, and at these figures it would take
+about two and a half hours, past CI's 120 minutes. A machine 1.85 to 2.85 times slower than this one, as
+the second machine of the built converter's review was, is not covered either: its conversion bench
+alone would take 1.8 to 2.8 hours. Each bench's time-out is at least four times its run above
+(conversion 180 minutes, transfer 140, offset 50).
+
+What sets the conversion bench's time (design notes, sections 4 and 5): three quarters of it is the
+evaluation of the decimator's transistors, which ngspice repeats at every Newton iteration although
+they switch only in the few nanoseconds after a clock edge. Bypass took a third off that load and
+reads the power 2.3% high against a run without it. The benches' clock has 0.5 ns edges with one corner
+0.2 ns into every rising edge, the comparator's strobe has nine corners 1 ns apart around its first
+delay, and the conversion bench takes a 200 ns maximum step, while the precision benches keep 50 ns.
 
 ## Layout
 
 sampler1 and ota1 are drawn by `make layout` (layout/integrator1.py, klayout.db), which reads their
-device sizes from the schematics. sampler1 is 213.9 um by 154.4 um (33,024 um2) and ota1 243.2 um by
-106.2 um (25,832 um2), as signoff reports them. `signoff run signoff/integrator1.toml` passes DRC, LVS,
-extraction, the layout fault, and the settling row on the drawn cells alone at every corner
-(0.900 and 0.666 us at tt, 1.260 and 1.112 us at slow_cold, 0.624 and 0.403 us at fast_hot for
-the 0.8 V step and the 1.575 V packet). doc/layout.png is made by `make layout-png`.
+device sizes from the schematics. sampler1 is 213.9 um by 154.4 um (33,024 um2) and ota1 259.8 um by
+108.9 um (28,295 um2, with the replica reference and the reset preset of the common-mode feedback), as
+signoff reports them. `signoff run signoff/integrator1.toml` passes DRC, LVS, extraction, the layout
+fault, and the settling row on the drawn cells alone at every corner. doc/layout.png is made by
+`make layout-png` and shows the cells before the replica was added.
 
 ## Use
 
@@ -124,7 +132,7 @@ items. .ci/run does all of these.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block: bias, ota1, ota2, sampler1, sampler2, comparator, clockgen, and the parents integrator1, integrator2, modulator and adc |
-| bench/ | ngspice decks, one a bench, the measurements that read their waveforms, and the model bench |
+| bench/ | ngspice decks, one a bench, the measurements that read their waveforms, and the transfer bench |
 | rtl/ | decimator.sv |
 | flow/ | synthesis script, the writer of the decimator's kit-ordered SPICE netlist, and the OpenROAD flow script |
 | mk/ | make fragments for the logic and the flow |

@@ -57,30 +57,30 @@ not met yet or not measured, and signoff/pending gives their best figures.
 
 <!-- table: written by doc/spec_table.py -->
 
-Figures from `signoff run signoff/adc.toml`, CI script in a clean clone of commit 30e7dae, 24 December 2026, ota1 and sampler1 extracted. Each cell is the worst value printed at that corner, and the margin is the worst over the corners.
+Figures from `signoff run signoff/adc.toml`, CI script in a clean clone of commit adf0375, 24 December 2026, ota1 and sampler1 extracted. Each cell is the worst value printed at that corner, and the margin is the worst over the corners.
 
 | Row | Limit | tt | slow_cold | fast_hot | Margin | Source |
 |---|---|---|---|---|---|---|
 | conversion | at most 65 LSB | 1.00 | 2.00 | 1.00 | 63.0 | transistors, ota1 and sampler1 extracted |
 | conversion_typical | at most 0 LSB | 0 |  |  | 0 | transistors, ota1 and sampler1 extracted |
-| inl | at most 4 LSB | 0.335 | 0.920 | 0.0837 | 3.08 | transistors, ota1 and sampler1 extracted |
-| gain_error | at most 2 %FS | 0.0276 | 0.0873 | 0.0046 | 1.91 | transistors, ota1 and sampler1 extracted |
+| inl | at most 4 LSB | 0.251 | 0.753 | 0.167 | 3.25 | transistors, ota1 and sampler1 extracted |
+| gain_error | at most 2 %FS | 0.0138 | 0.0689 | 0.0092 | 1.93 | transistors, ota1 and sampler1 extracted |
 | offset | -8 to 8 mV | -0.110 | -0.386 | -0.165 | 7.61 | transistors, ota1 and sampler1 extracted |
-| offset_mismatch | -8 to 8 mV | -4.96 |  |  | 3.04 | transistors, ota1 and sampler1 extracted, ten mismatch samples |
-| settling | at most 1.5 us | 0.902 | 1.26 | 0.627 | 0.243 | transistors, ota1 and sampler1 extracted |
-| ota1_phase_margin | at least 50 deg | 65.5 | 65.6 | 65.2 | 15.2 | transistors, ota1 and sampler1 extracted |
+| offset_mismatch | -8 to 8 mV | 3.62 |  |  | 4.38 | transistors, ota1 and sampler1 extracted, ten mismatch samples |
+| settling | at most 1.5 us | 0.909 | 1.27 | 0.635 | 0.230 | transistors, ota1 and sampler1 extracted |
+| ota1_phase_margin | at least 50 deg | 64.7 | 64.8 | 64.3 | 14.3 | transistors, ota1 and sampler1 extracted |
 | ota1_gain | at least 80 dB | 83.6 | 82.8 | 83.6 | 2.80 | transistors, ota1 and sampler1 extracted |
-| ota2_phase_margin | at least 50 deg | 58.3 | 56.1 | 61.2 | 6.10 | schematic |
+| ota2_phase_margin | at least 50 deg | 58.1 | 55.9 | 60.9 | 5.92 | schematic |
 | bias_startup | at most 20 us | 1.32 | 2.14 | 0.888 | 17.9 | schematic |
 | sndr | at least 74 dB | 79.0 | 79.3 | 78.6 | 4.64 | model |
-| model_agreement | at most 0.05 %FS | 0.0245 | 0.0449 | 0.0163 | 0.0051 | model against transistors |
-| power | at most 30 uW | 27.0 |  |  | 3.02 | transistors, ota1 and sampler1 extracted |
-| power_stretch (stretch) | at most 20 uW | 27.0 |  |  | -6.98 (missed) | transistors, ota1 and sampler1 extracted |
+| model_agreement | at most 0.05 %FS | 0.0204 | 0.0368 | 0.0204 | 0.0132 | model against transistors |
+| power | at most 30 uW | 27.8 |  |  | 2.21 | transistors, ota1 and sampler1 extracted |
+| power_stretch (stretch) | at most 20 uW | 27.8 |  |  | -7.79 (missed) | transistors, ota1 and sampler1 extracted |
 | logic_bench | at most 0 | 0 |  |  | 0 | RTL and gates (Icarus) |
 | logic_reset | at most 0 | 0 |  |  | 0 | RTL and gates (Icarus) |
 | flow_drc | at most 0 | 0 |  |  | 0 | routed decimator (OpenROAD) |
-| flow_slack_slow | at least 0 ns | 0.365 |  |  | 0.365 | routed decimator (OpenROAD) |
-| flow_slack_fast | at least 0 ns | 0.149 |  |  | 0.149 | routed decimator (OpenROAD) |
+| flow_slack_slow | at least 0 ns | 0.177 |  |  | 0.177 | routed decimator (OpenROAD) |
+| flow_slack_fast | at least 0 ns | 0.100 |  |  | 0.100 | routed decimator (OpenROAD) |
 
 <!-- end of table -->
 
@@ -93,20 +93,21 @@ from its netlist. Supply power counts VDD and the power that the VREF source del
 
 | Block | tt (uA) | slow_cold (uA) | fast_hot (uA) | Budget at tt (uA) |
 |---|---|---|---|---|
-| ota1 | 10.78 | 7.71 | 15.60 | 4.9 |
-| ota2 | 2.25 | 1.58 | 3.50 | 2.5 |
+| ota1 | 11.21 | 8.05 | 16.27 | 4.9 |
+| ota2 | 2.37 | 1.66 | 3.64 | 2.5 |
 | bias | 0.69 | 0.49 | 0.96 | 0.6 |
-| clockgen | 0.79 | 0.71 | 1.09 | 1.5 |
+| clockgen | 0.79 | 0.72 | 1.10 | 1.5 |
 | comparator | 0.048 | 0.037 | 0.22 | 0.1 |
 | decimator (estimate) | 0.22 | | | 0.8 |
 
-The sum at tt is 14.8 uA, about 27 uW at 1.8 V with the reference, inside the 30 uW limit and above the
-20 uW stretch goal. ota1 draws 2.2 times its budget, because its extracted settling at slow_cold is
-limited by the slewing of its class-A output stage. The whole-ADC conversion with the decimator as
-transistors (bench conversion, tt, +0.3 V, ota1 and sampler1 extracted, in the sign-off run of section
-4) measured 26.98 uW over the conversion, and its word equalled the word of its own bitstream. That
-bench runs with ngspice's bypass for speed, which read the power 2.3% higher in an otherwise equal pair
-of runs with an earlier clock-edge aid (27.29 against 26.68 uW, 24 December; design notes, section 5).
+The sum at tt is 15.4 uA, about 28 uW at 1.8 V with the reference, inside the 30 uW limit and above the
+20 uW stretch goal. ota1 draws 2.3 times its budget, because its extracted settling at slow_cold is
+limited by the slewing of its class-A output stage, and its replica reference adds about 0.45 uA. The
+whole-ADC conversion with the decimator as transistors (bench conversion, tt, +0.3 V, ota1 and sampler1
+extracted, in the sign-off run of section 4) measured 27.79 uW over the conversion, and its word
+equalled the word of its own bitstream (22,016). That bench runs with ngspice's bypass for speed, which
+read the power 2.3% higher in an otherwise equal pair of runs with an earlier clock-edge aid (27.29
+against 26.68 uW, 24 December; design notes, section 5).
 
 ## 6. Noise
 
@@ -129,10 +130,11 @@ same deck read about a third of its step with reltol 1e-5 and Gear integration.
 
 ## 7. Area
 
-The drawn first integrator is sampler1, 213.9 um by 154.4 um (33,024 um2), and ota1, 243.2 um by
-106.2 um (25,832 um2), as `signoff run signoff/integrator1.toml` reports them. The routed decimator is
-87.1 um by 87.1 um (7,590 um2) with 3,093 um2 of cells at 52% utilization, from the stock OpenROAD
-flow (`signoff sim signoff/adc.toml flow`). The rest is not drawn. Scaled from the drawn cells, the
+The drawn first integrator is sampler1, 213.9 um by 154.4 um (33,024 um2), and ota1, 259.8 um by
+108.9 um (28,295 um2), as `signoff run signoff/integrator1.toml` reports them. The routed decimator was
+87.1 um by 87.1 um (7,590 um2) with 3,093 um2 of cells at 52% utilization in the stock OpenROAD flow
+(`signoff sim signoff/adc.toml flow`) with its earlier 56 flip-flops. The present 47 flip-flops were
+routed with no violation in the same flow, and their area was not read. The rest is not drawn. Scaled from the drawn cells, the
 second integrator (eight 0.25 pF units and ota2) takes about 20,000 um2, and the bias cell, comparator
 and clock generator about 8,000 um2, so the whole ADC is estimated at about 0.095 mm2 before
 routing between the blocks.
@@ -140,7 +142,7 @@ routing between the blocks.
 ## 8. Curves
 
 Each curve is drawn by doc/plots.py (`make plots`, run at tt on 23 December 2026 on commit f340db8, before the 0.5 ns bench clock and the model's switch step) from the run folder named under it. The transfer and the spectrum come from
-the model (model/loop.py) with the block figures of the model bench at tt, and the loop gain and the
+the model (model/loop.py) with the block figures of the model bench at tt (now the transfer bench), and the loop gain and the
 settling from transistor runs with ota1 and sampler1 extracted.
 
 ![Transfer error and nonlinearity](transfer.png)
