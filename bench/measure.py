@@ -346,29 +346,6 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def conversion_starts(table, level, done_times):
-    """Time at which RSTINT last fell before each DONE, where integration begins."""
-    time = column(table, "time")
-    falls = crossings(time, column(table, "rstint"), level, "fall")
-    starts = []
-    for done in done_times:
-        before = falls[falls < done]
-        if len(before) == 0:
-            raise MeasureError("RSTINT never falls before DONE")
-        starts.append(before[-1])
-    return numpy.array(starts)
-
-
-def start_states(table, level, starts, lead=STROBE_LEAD):
-    """x1' at the end of the first P1 of each conversion, just before the falling CLK edge."""
-    time = column(table, "time")
-    falls = crossings(time, column(table, "clk"), level, "fall")
-    following = numpy.searchsorted(falls, starts)
-    if numpy.any(following >= len(falls)):
-        raise MeasureError("a conversion has no falling CLK edge after its start")
-    return at(time, column(table, "x1"), falls[following] - lead)
-
-
 def run_transfer(arguments, table, level):
     inputs = [float(value) for value in arguments.inputs.split(",")]
     transfer_figures(inputs, table, level)
@@ -394,9 +371,10 @@ def transfer_figures(inputs, table, level):
         for value in at(time, column(table, node), done - WORD_DELAY):
             show("out_cm_v", float(value))
 
-    starts = conversion_starts(table, level, done)
-    for value in start_states(table, level, starts):
-        show("x1_start_mv", float(value) * 1e3)
+    # x1' at the end of the first P1 of each conversion, as the residue read takes it
+    for conversion in range(-len(inputs), 0):
+        x1_start, _ = residue_read(table, level, transfer.CYCLES, conversion)["start"]
+        show("x1_start_mv", x1_start * 1e3)
     show_decisions(table, level)
 
     # A read of the first OFFSET_CYCLES of the 0 V conversion, recorded against

@@ -14,9 +14,9 @@ lorsig offset: one whole conversion at 0 V, decimator co-simulated
 * RSTINT falls 4.5 cycles after the hold-off, and the run ends just after
 * the conversion, whose final states are read before RSTINT rises.
 * A read of the first 64 cycles agreed with the whole conversion at the
-* nominal draw but read 16.2 mV against 5.4 mV in one mismatch sample, where
-* integrator 1's input offset settles over about 100 cycles after the reset
-* (design notes, section 8), so every sample runs the whole conversion.
+* nominal draw but read 16.2 mV against 5.4 mV in one mismatch sample, and
+* the cause was not found (design notes, section 8), so every sample runs
+* the whole conversion.
 .csparam tstop = {(n1 + 262) * tclk}
 
 VSTART start_s 0 pwl(0 0

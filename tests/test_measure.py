@@ -368,32 +368,6 @@ def test_wrong_word_count_fails(tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# Start of each conversion
-# ---------------------------------------------------------------------------
-
-def test_start_state_is_read_in_the_first_phase_one():
-    table = conversion_waves([1, 0] * 128)
-    cycle = numpy.floor(table["time"] / PERIOD).astype(int)
-    first = 4 + transfer.RESET_CYCLES
-    table["x1"] = numpy.select([cycle == first - 1, cycle == first], [-3e-3, 7e-3], 2e-3)
-    done, _ = measure.words(table, VDD / 2)
-    starts = measure.conversion_starts(table, VDD / 2, done)
-    assert starts == pytest.approx([first * PERIOD], abs=PERIOD / 50)
-    assert measure.start_states(table, VDD / 2, starts) == pytest.approx([7e-3])
-
-
-def test_start_state_needs_x1_and_a_reset():
-    table = conversion_waves([1, 0] * 128)
-    done, _ = measure.words(table, VDD / 2)
-    starts = measure.conversion_starts(table, VDD / 2, done)
-    with pytest.raises(measure.MeasureError):
-        measure.start_states(table, VDD / 2, starts)
-    table["rstint"] = numpy.zeros_like(table["time"])
-    with pytest.raises(measure.MeasureError):
-        measure.conversion_starts(table, VDD / 2, done)
-
-
-# ---------------------------------------------------------------------------
 # Offset from the residue
 # ---------------------------------------------------------------------------
 

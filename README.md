@@ -86,7 +86,7 @@ on the same tree (design notes, section 8), so the samples stay whole conversion
 about two and a half hours, past CI's 120 minutes. A machine 1.85 to 2.85 times slower than this one, as
 the second machine of the built converter's review was, is not covered either: its conversion bench
 alone would take 1.8 to 2.8 hours. Each bench's time-out is at least four times its run above
-(conversion 180 minutes, transfer 140, offset 50).
+(conversion 240 minutes, transfer 160, offset 50), taken from the runs under load above, since no idle run of this tree was made.
 
 What sets the conversion bench's time (design notes, sections 4 and 5): three quarters of it is the
 evaluation of the decimator's transistors, which ngspice repeats at every Newton iteration although
