@@ -377,9 +377,7 @@ def transfer_figures(inputs, table, level):
         show("x1_start_mv", x1_start * 1e3)
     show_decisions(table, level)
 
-    # A read of the first OFFSET_CYCLES of the 0 V conversion, recorded against
-    # the read of the whole conversion. It agrees at the nominal draw but not
-    # in every mismatch sample, so the offset samples run whole conversions.
+    # the offset samples' short read against the whole read of the 0 V conversion
     zero = inputs.index(0.0) - len(inputs)
     short = residue_read(table, level, OFFSET_CYCLES, zero)["conversion"] * 1e3
     whole = residue_read(table, level, transfer.CYCLES, zero)["conversion"] * 1e3

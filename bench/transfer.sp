@@ -37,6 +37,9 @@ XDEC  clk rst_n start bit d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 
 CBIT  bit    0 10f
 CRST  rstint 0 20f
 
+* KLU took 14% off a 64-cycle offset run against Sparse, with the same read
+.options klu
+
 .control
 set num_threads=1
 * ngspice drops trtol to 1 when XSPICE devices are present, which triples the

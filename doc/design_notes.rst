@@ -1116,6 +1116,15 @@ cores, ota1 and sampler1 extracted.
        states of both integrators over all 256 cycles. transfer still prints the 64-cycle read of its
        0 V conversion against the whole read as a record (offset_agreement_mv).
      - offset, tt, samples 1 and 2, whole and 64-cycle, CI attempt on commit b042c14
+   * - The whole-conversion offset samples took 118.0 core-minutes of the 160 that CI may take
+     - Each sample ran 278 cycles for a figure that the first 64 integrating cycles already give.
+     - The ten whole conversions of the CI run on commit adf0375, which has no release latch, were
+       read again over their first 64 and 128 cycles. Every sample agreed with its own 256-cycle
+       read within 0.03 mV (0.062 against 0.085 mV in sample 1, -3.407 against -3.396 mV in sample
+       10), so the mid-conversion reset of the row above was the cause. The samples run 64 cycles
+       again, and the row offset_agreement holds transfer's 64-cycle read of its 0 V conversion
+       within 0.1 mV of the whole read at every corner (0.024, 0.017 and 0.035 mV in that run).
+     - offset waveforms of the CI run on commit adf0375, read by ``bench.measure offset``
 
 9. Decision timing, reset release and the decimator
 ===================================================
