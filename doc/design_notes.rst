@@ -1202,3 +1202,66 @@ from its cycle count, without acc1. The failures below were met on the way. Runs
        its first 35 minutes.
      - None yet. The run time stays on the pending list.
      - conversion, tt, CI run on commit adf0375
+
+10. Run time
+============
+
+The CI run on commit adf0375 took 298.7 core-minutes against 160, and its transistor conversion 58.1
+minutes against 35. The trials below look for the cost of each run in the solver settings, the time
+step and the logic. Each compares the same section of a deck, so the iterations and timepoints can be
+compared directly while the seconds carry the load of the other runs on the 8 cores (2 to 9 on 24
+December). The conversion sections run 60 integrating cycles of the +0.3 V conversion at tt, and the
+offset sections the 64-cycle offset run of mismatch sample 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Failure
+     - Cause
+     - Fix
+     - Run
+   * - The co-simulated decks used the Sparse solver
+     - The decks had never been timed with KLU, which known tool facts give as about 10% faster on
+       the whole ADC.
+     - ``.options klu`` in transfer and offset. The offset section took 124 s against 144 s with
+       the same 22,167 timepoints and the same read (1.3729 mV), and transfer at tt read every figure
+       of the CI run again (offset -0.1103 mV, inl 0.251 LSB) with its conversions in 1,393 s
+       against 1,975 s.
+     - offset sections, Sparse and KLU side by side; transfer, tt
+   * - A 200 ns maximum step in transfer stopped at the second conversion's START with time
+       reversals in the Icarus interface
+     - ngspice rejected steps of up to 1 ns after the co-simulated logic had taken them. The offset
+       section with 200 ns had 17% fewer timepoints but took only 10% less time and moved the read
+       by 0.016 mV.
+     - The co-simulated decks keep 50 ns.
+     - transfer, tt, stopped; offset sections, 50 and 200 ns
+   * - Gear integration cost more
+     - The offset section took 32,647 timepoints against 22,167, and the conversion section ran at
+       two thirds of the baseline's speed.
+     - Trapezoidal integration stays.
+     - offset and conversion sections
+   * - Without the strobe aid the conversion section took 20% fewer timepoints, but the loop went
+       wrong
+     - ngspice stepped over the comparator's regeneration, and x2' drifted up to 0.9 V from the
+       baseline's within 55 cycles, with the power 6% high.
+     - The strobe aid stays in every loop deck.
+     - conversion sections, with and without the aid
+   * - A decimator with BIT tied low took as long as the real one
+     - The adder's switching when BIT changes near the strobe is not the cost (73,520 iterations
+       against 74,938). The cost is the evaluation of the decimator's transistors at every
+       iteration.
+     - None in the logic.
+     - conversion sections
+   * - A looser reltol in the conversion bench
+     - reltol 2e-3 and 5e-3 took 17% and 33% off the iterations, but x2' reached 0.41 and 0.26 V
+       against 0.20 V, so the loop's charge was no longer kept.
+     - Not used.
+     - conversion sections
+   * - trtol in the conversion bench
+     - trtol 14 and 30 in place of 7 took 16% and 30% off the iterations (62,583 and 52,372 against
+       74,938), chgtol 1e-13 took 19%. With trtol 30 the ones density (37 of 55), x2' within 0.22 V
+       and the power (27.93 against 28.28 uW) stayed with the baseline, since the clock edges, the
+       phases and the strobe keep their corners.
+     - The conversion bench takes trtol 30. Its whole-conversion run is recorded in the README.
+     - conversion sections
