@@ -1222,8 +1222,7 @@ offset sections the 64-cycle offset run of mismatch sample 1.
      - Fix
      - Run
    * - The co-simulated decks used the Sparse solver
-     - The decks had never been timed with KLU, which known tool facts give as about 10% faster on
-       the whole ADC.
+     - The decks had never been timed with KLU, which had been about 10% faster on the whole ADC.
      - ``.options klu`` in transfer and offset. The offset section took 124 s against 144 s with
        the same 22,167 timepoints and the same read (1.3729 mV), and transfer at tt read every figure
        of the CI run again (offset -0.1103 mV, inl 0.251 LSB) with its conversions in 1,393 s
