@@ -1257,6 +1257,12 @@ offset sections the 64-cycle offset run of mismatch sample 1.
        against 0.20 V, so the loop's charge was no longer kept.
      - Not used.
      - conversion sections
+   * - xtrtol 30 in the co-simulated decks stopped transfer at slow_cold
+     - It took 20% off the iterations of the offset section and moved its read by 0.006 mV, but
+       transfer at slow_cold met too many iterations without convergence at the end of its first
+       conversion (1.0717 ms), with time reversals in the Icarus interface.
+     - The co-simulated decks keep xtrtol 7.
+     - offset sections, xtrtol 7, 14 and 30; transfer, slow_cold, stopped
    * - trtol in the conversion bench
      - trtol 14 and 30 in place of 7 took 16% and 30% off the iterations (62,583 and 52,372 against
        74,938), chgtol 1e-13 took 19%. With trtol 30 the ones density (37 of 55), x2' within 0.22 V
