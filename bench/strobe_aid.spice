@@ -1,44 +1,43 @@
 * ---------------------------------------------------------------------------
-* strobe_aid.spice    timepoints across the clock edge and the strobe
+* strobe_aid.spice    timepoints across the comparator's strobe
 * ---------------------------------------------------------------------------
 
-* ngspice can cross the strobe's edge in one step of 0.1 to 0.3 ns and
-* resolve the comparator on the wrong side, which made three wrong decisions
-* at fast_hot. Rerun from the same state with steps under 25 ps, each came out
-* right, and the kickback drove x2' away from zero. This flat source places
-* corners where the decision is made.
+* After the clock corner ngspice can step over the comparator's regeneration
+* in one step of about 6 ns, or cross the strobe's edge in one step of 0.6 ns
+* or more, and settle on the wrong side. This flat source holds the step
+* there to 0.3 ns with a corner every 1 ns.
 *
-* A corner 0.2 ns into each rising CLK edge bounds the step across it. In one
-* cycle of eight ngspice stepped 0.4 to 0.75 ns across that edge, and the
-* clock generator then put the strobe up to 0.9 ns early, outside any narrow
-* window.
+* Steps of 0.1 to 0.3 ns across the edge still resolve a few decisions within
+* 8 mV of zero on the wrong side, three of 768 at fast_hot. Rerun from the
+* same state with steps under 25 ps, those decisions come out right and the
+* kickback drives x2' away from zero, so they are the simulator's.
 *
-* The first window, 11 to 29 ns after the first rising CLK edge, covers the
-* strobe at every corner and repeats from the edge that takes START, since no
-* decision of the hold-off is counted. Each deck that includes this file stops
-* just after the first strobe, takes its time, and replaces the repeated
-* window by seven corners from 1 ns before to 0.65 ns after it. The four
-* corners 0.15 ns apart from 0.1 ns before to 0.35 ns after hold the step
-* under 0.07 ns through the edge and the first regeneration, and the corner at
-* 1 ns before bounds the steps of the clock generator's last stages. The
-* later strobes land about 0.06 ns after the first, since the corners move
-* the clock generator's timing too. The 22 points up to tfirst keep their
-* places, since the repeat starts at that index. The times follow tclk,
-* because a period rounded to 3,876 ns drifts off the strobe by the third
-* conversion.
+* The window cannot shrink to the strobe alone. The clock generator's
+* simulated timing moves with the steps before the strobe, and with corners
+* only from 1 ns before it the strobe came up to 2.4, 3.3 and 4.3 ns early at
+* fast_hot, tt and slow_cold, outside the window, in one cycle of nine to five.
+*
+* Its first corners lie 11 to 29 ns after the first rising CLK edge, which
+* covers the strobe at every corner (13 to 14 ns after the edge at fast_hot,
+* 17 to 18 ns at tt, 25 ns at slow_cold), and the same window repeats each
+* cycle from the edge that takes START, since no decision of the hold-off is
+* counted. Each deck that includes this file stops just after the first
+* strobe, measures its delay from the CLK edge, and replaces the repeated
+* window by nine corners from 3 ns before to 5 ns after that delay, which
+* saves about 40 timepoints a cycle; within a run the delay moved by at most
+* 1.3 ns (tt, co-simulated). The 21 points up to tfirst keep their places,
+* since the repeat starts at that index. The times follow tclk, because a
+* period rounded to 3,876 ns drifts off the strobe by the third conversion.
 .param tcal = {tclk / 2}
 .param tfirst = {(holdoff + 0.5) * tclk}
-.csparam tcalstart = {tclk / 2}
 .csparam tcalend = {tclk / 2 + 40n}
 .csparam vhalf = {vdd / 2}
 VSTEP tstep 0 pwl(0 0
-+ {tcal + 0.2n} 0
 + {tcal + 11n} 0 {tcal + 12n} 0 {tcal + 13n} 0 {tcal + 14n} 0 {tcal + 15n} 0
 + {tcal + 16n} 0 {tcal + 17n} 0 {tcal + 18n} 0 {tcal + 19n} 0 {tcal + 20n} 0
 + {tcal + 21n} 0 {tcal + 22n} 0 {tcal + 23n} 0 {tcal + 24n} 0 {tcal + 25n} 0
 + {tcal + 26n} 0 {tcal + 27n} 0 {tcal + 28n} 0 {tcal + 29n} 0
 + {tfirst} 0
-+ {tfirst + 0.2n} 0
 + {tfirst + 11n} 0 {tfirst + 12n} 0 {tfirst + 13n} 0 {tfirst + 14n} 0 {tfirst + 15n} 0
 + {tfirst + 16n} 0 {tfirst + 17n} 0 {tfirst + 18n} 0 {tfirst + 19n} 0 {tfirst + 20n} 0
 + {tfirst + 21n} 0 {tfirst + 22n} 0 {tfirst + 23n} 0 {tfirst + 24n} 0 {tfirst + 25n} 0

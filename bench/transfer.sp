@@ -45,30 +45,25 @@ set xtrtol=7
 save clk bit rstint done d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + xmod.x1p xmod.x1n xmod.xint1.sump xmod.xint1.sumn xmod.xint2.sump xmod.xint2.sumn
 + xmod.x2p xmod.x2n xmod.strobe
-* The strobe aid's window, narrowed to the first strobe (bench/strobe_aid.spice):
-* run to just past that strobe, take its time, place the edge corner and the
-* seven corners around the strobe in the repeated window, and go on.
+* The strobe aid's window, narrowed to the first strobe's delay
+* (bench/strobe_aid.spice): run to just past that strobe, measure it, place
+* nine corners from 3 ns before to 5 ns after it in the repeated window, and
+* go on.
 stop when time > $&tcalend
 tran 20n $&tstop 0 50n
-meas tran strobe_at when v(xmod.strobe)=$&vhalf rise=1
-let strobe_phase = strobe_at - $&tcalstart
+meas tran strobe_delay trig v(clk) val=$&vhalf rise=1 targ v(xmod.strobe) val=$&vhalf rise=1
 let aid_old = @vstep[pwl]
 let aid = vector(62) * 0
 let j = 0
-repeat 22
+repeat 21
   let aid[j] = aid_old[j]
   let j = j + 2
 end
-let tfirst = aid_old[42]
-let aid[44] = tfirst + 0.2n
-let aid[46] = tfirst + strobe_phase - 1n
-let aid[48] = tfirst + strobe_phase - 0.25n
-let aid[50] = tfirst + strobe_phase - 0.1n
-let aid[52] = tfirst + strobe_phase + 0.05n
-let aid[54] = tfirst + strobe_phase + 0.2n
-let aid[56] = tfirst + strobe_phase + 0.35n
-let aid[58] = tfirst + strobe_phase + 0.65n
-let aid[60] = aid_old[84]
+repeat 9
+  let aid[j] = aid_old[40] + strobe_delay + (j - 48) / 2 * 1n
+  let j = j + 2
+end
+let aid[j] = aid_old[80]
 alter @vstep[pwl] = aid
 delete all
 resume

@@ -1187,6 +1187,28 @@ from its cycle count, without acc1. The failures below were met on the way. Runs
      - A reset came before the mid-cycle check of that case.
      - One more cycle before the reset, so a lost last decision fails (D 0 against 2).
      - logic, Icarus
+   * - Transfer at fast_hot made 3 decisions of 768 against the sign of x2', at -7.6, +3.4 and
+       +2.9 mV
+     - ngspice crossed the strobe's edge and the start of the regeneration in steps of 0.12 to
+       0.28 ns, and the latch settled on the wrong side. The run's deck, resumed from the same state
+       at 1,242.16, 2,288.67 and 2,304.18 us with corners 25 ps apart, decided all three right,
+       and the kickback drove x2' away from zero, to -14.7, +10.7 and +10.2 mV.
+     - None kept (next row). The nine corners 1 ns apart stay, and the row stays pending. With them,
+       a corner 0.2 ns into the CLK edge and four corners 0.15 ns apart around the strobe, the deck
+       resumed at 1,242.16 us decided the first one right too, but that window has not run whole.
+     - transfer, fast_hot, CI run on commit adf0375, and its deck resumed twice
+   * - With a corner 0.2 ns into each rising CLK edge and seven corners from 1 ns before to 0.65 ns
+       after the first strobe, transfer made 2 wrong decisions at fast_hot (-2.5 and +3.5 mV), 23 at
+       tt and 20 at slow_cold (up to 216 mV from zero)
+     - The clock generator's simulated timing moves with the steps before the strobe. The strobe
+       came up to 2.4 ns early at fast_hot, 3.3 ns at tt and 4.3 ns at slow_cold in one cycle of
+       nine to five, outside the new corners, and was crossed in steps of 0.7 to 4.5 ns. The edge
+       corner did not hold every edge either (0.77 ns at worst). In the CI run the early strobes,
+       up to 0.9 ns early in 103 cycles, were those with a step of 0.4 to 0.75 ns across the edge.
+     - Taken out. The window stays from 3 ns before to 5 ns after the first strobe. The runs took
+       175,631, 176,463 and 172,160 timepoints against 181,786, 181,758 and 180,556 at fast_hot,
+       tt and slow_cold (3 to 5% fewer).
+     - transfer at every corner on commit 918f9d5, beside 5 to 8 other runs
    * - The conversion bench took 58.1 minutes against the 35-minute target, with 14% fewer timepoints
      - The 16-cycle hold-off and the decimator without acc1 cut the timepoints from 76,310 to 65,970,
        but each cost 52.9 ms under CI's load against 45.6 ms before. It ran at a load of 8 to 9 for
