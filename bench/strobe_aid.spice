@@ -7,6 +7,16 @@
 * or more, and settle on the wrong side. This flat source holds the step
 * there to 0.3 ns with a corner every 1 ns.
 *
+* Steps of 0.1 to 0.3 ns across the edge still resolve a few decisions within
+* 8 mV of zero on the wrong side, three of 768 at fast_hot. Rerun from the
+* same state with steps under 25 ps, those decisions come out right and the
+* kickback drives x2' away from zero, so they are the simulator's.
+*
+* The window cannot shrink to the strobe alone. The clock generator's
+* simulated timing moves with the steps before the strobe, and with corners
+* only from 1 ns before it the strobe came up to 2.4, 3.3 and 4.3 ns early at
+* fast_hot, tt and slow_cold, outside the window, in one cycle of nine to five.
+*
 * Its first corners lie 11 to 29 ns after the first rising CLK edge, which
 * covers the strobe at every corner (13 to 14 ns after the edge at fast_hot,
 * 17 to 18 ns at tt, 25 ns at slow_cold), and the same window repeats each
