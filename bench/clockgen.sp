@@ -28,6 +28,15 @@ xrun   tree1 run_s vdec 0 0 vdec vdec running sky130_fd_sc_hd__dfrtp_1
 xrsti  running 0 0 vdec vdec rstint sky130_fd_sc_hd__clkinv_1
 crsti  rstint  0 20f
 
+* Timepoints across the release and the set
+* ngspice otherwise crosses the release in steps of 0.5 ns, and the hold, RST
+* and RSTB all move within one of them. These flat pulses put a corner every
+* 50 ps from 1 to 17 ns after the release edge and 0 to 4 ns after the set edge.
+vrel  aid_rel 0 pulse(0 1m {2.25 * period + 1n} 50p 50p 50p 200p 80)
+rrel  aid_rel 0 1meg
+vset  aid_set 0 pulse(0 1m {9.25 * period} 50p 50p 50p 200p 20)
+rset  aid_set 0 1meg
+
 xdut vdd 0 clk rstint p1 p1b p1d p1db p2 p2b p2d p2db strobe rst rstb clockgen
 
 * Next-stage loads (estimates)
@@ -47,7 +56,7 @@ crstb rstb 0 50f
 
 .control
 set num_threads=1
-save vdd p1 p1d p2 p2d rst rstb rstint vdd#branch
+save vdd p1 p1d p2 p2d p2db rst rstb rstint vdd#branch
 tran 0.5n 38.76u
 
 * Fourth cycle, at half the supply
@@ -75,21 +84,40 @@ let i_avg_ua = -i_vdd * 1e6
 print i_avg_ua
 
 * Release of the reset after the rising edge 9/4 periods in
-* RST must fall after P2D and before P1, and RSTB rise in the same interval.
+* RST must fall and RSTB rise after P2D has fallen and P2DB risen, and both
+* must reach their rails before P1 rises, so that no reset switch is left
+* half on in the first P1 of the conversion.
 let t_edge = 2.25 * period
-meas tran release_p2d_fall when v(p2d)=$&half fall=1 td=$&t_edge
-meas tran release_p1_rise  when v(p1)=$&half  rise=1 td=$&t_edge
-meas tran release_rst_fall when v(rst)=$&half fall=1 td=$&t_edge
+let low = v(vdd)[0] * 0.1
+let high = v(vdd)[0] * 0.9
+meas tran release_p2d_fall  when v(p2d)=$&half  fall=1 td=$&t_edge
+meas tran release_p2db_rise when v(p2db)=$&half rise=1 td=$&t_edge
+meas tran release_p1_rise   when v(p1)=$&half   rise=1 td=$&t_edge
+meas tran release_rst_fall  when v(rst)=$&half  fall=1 td=$&t_edge
 meas tran release_rstb_rise when v(rstb)=$&half rise=1 td=$&t_edge
-let release_first = release_rst_fall
-let release_last = release_rstb_rise
-if release_rstb_rise lt release_rst_fall
-  let release_first = release_rstb_rise
-  let release_last = release_rst_fall
-end
-let rst_after_p2d_ns = (release_first - release_p2d_fall) * 1e9
-let rst_before_p1_ns = (release_p1_rise - release_last) * 1e9
-print rst_after_p2d_ns rst_before_p1_ns
+meas tran release_rst_low   when v(rst)=$&low   fall=1 td=$&t_edge
+meas tran release_rstb_high when v(rstb)=$&high rise=1 td=$&t_edge
+
+let reset_after_p2d_ns = (release_rst_fall - release_p2d_fall) * 1e9
+print reset_after_p2d_ns
+let reset_after_p2d_ns = (release_rstb_rise - release_p2d_fall) * 1e9
+print reset_after_p2d_ns
+let reset_after_p2d_ns = (release_rst_fall - release_p2db_rise) * 1e9
+print reset_after_p2d_ns
+let reset_after_p2d_ns = (release_rstb_rise - release_p2db_rise) * 1e9
+print reset_after_p2d_ns
+
+let reset_before_p1_ns = (release_p1_rise - release_rst_fall) * 1e9
+print reset_before_p1_ns
+let reset_before_p1_ns = (release_p1_rise - release_rstb_rise) * 1e9
+print reset_before_p1_ns
+let reset_before_p1_ns = (release_p1_rise - release_rst_low) * 1e9
+print reset_before_p1_ns
+let reset_before_p1_ns = (release_p1_rise - release_rstb_high) * 1e9
+print reset_before_p1_ns
+
+let reset_skew_ns = (release_rstb_rise - release_rst_fall) * 1e9
+print reset_skew_ns
 
 * Reset set again after the rising edge 37/4 periods in
 let t_set = 9 * period

@@ -35,6 +35,10 @@ DECKS = {
     "switch_charge": "bench/switch_charge.sp",
 }
 
+# RST and RSTB reach their rails within 0.5 ns of crossing mid-supply at
+# every corner of the clockgen bench
+RAIL_DELAY = 2e-9
+
 FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -104,13 +108,60 @@ def worst_difference(model_volts, transistor_volts):
 # Transistor conversions
 # ---------------------------------------------------------------------------
 
+def reset_figures(table, level):
+    """Reset switch gates from the release of each conversion to its end.
+
+    A conversion runs from the fall of RST that follows a fall of RSTINT to
+    the next rise of RSTINT. A glitch is a rise of RST or a fall of RSTB in
+    it, counted once for the pair, and the extremes of both gates show a
+    partial one.
+    """
+    time = measure.column(table, "time")
+    rstint = measure.column(table, "rstint")
+    rst = measure.column(table, "rst")
+    rstb = measure.column(table, "rstb")
+    starts = measure.crossings(time, rstint, level, "fall")
+    ends = measure.crossings(time, rstint, level, "rise")
+    released = measure.crossings(time, rst, level, "fall")
+    rises = measure.crossings(time, rst, level, "rise")
+    falls = measure.crossings(time, rstb, level, "fall")
+    if len(starts) == 0:
+        raise BenchError("RSTINT never falls")
+
+    count = 0
+    rst_peak, rstb_dip = 0.0, float("inf")
+    for start in starts:
+        later = released[released > start]
+        if len(later) == 0:
+            raise BenchError(f"RST does not fall after RSTINT falls at {start * 1e6:.3f} us")
+        following = ends[ends > start]
+        end = following[0] if len(following) else time[-1]
+        if later[0] >= end:
+            raise BenchError(f"RST does not fall before RSTINT rises again at {end * 1e6:.3f} us")
+        count += max(int(numpy.count_nonzero((rises > later[0]) & (rises < end))),
+                     int(numpy.count_nonzero((falls > later[0]) & (falls < end))))
+
+        # from 2 ns after the release, when both gates have reached their rails
+        inside = (time > later[0] + RAIL_DELAY) & (time < end)
+        rst_peak = max(rst_peak, float(numpy.max(rst[inside])))
+        rstb_dip = min(rstb_dip, float(numpy.min(rstb[inside])))
+
+    print(f"* {len(starts)} conversions, RST at most {rst_peak * 1e3:.1f} mV and RSTB at least"
+          f" {rstb_dip:.3f} V between the release and the next reset")
+    measure.show("reset_glitches", float(count))
+    measure.show("rst_running_max_v", rst_peak)
+    measure.show("rstb_running_min_v", rstb_dip)
+
+
 def transistor_words(header, netlist, base):
     """Words of the three conversions, with their static figures and decisions printed."""
     folder = run_deck("conversions", header, netlist, base)
     table = measure.read_table(folder / measure.WAVES)
-    _, words = measure.transfer_figures(list(INPUTS), table, float(environment("SIGNOFF_VDD")) / 2)
+    level = float(environment("SIGNOFF_VDD")) / 2
+    _, words = measure.transfer_figures(list(INPUTS), table, level)
     if len(words) != len(INPUTS):
         raise BenchError(f"the conversions gave {len(words)} words, not {len(INPUTS)}")
+    reset_figures(table, level)
     return words
 
 

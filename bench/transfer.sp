@@ -44,7 +44,7 @@ set num_threads=1
 set xtrtol=7
 save clk bit rstint done d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + xmod.x1p xmod.x1n xmod.xint1.sump xmod.xint1.sumn xmod.xint2.sump xmod.xint2.sumn
-+ xmod.x2p xmod.x2n xmod.strobe
++ xmod.x2p xmod.x2n xmod.strobe xmod.rst xmod.rstb
 * The strobe aid's window, narrowed to the first strobe's delay
 * (bench/strobe_aid.spice): run to just past that strobe, measure it, place
 * nine corners from 3 ns before to 5 ns after it in the repeated window, and
@@ -79,9 +79,11 @@ let out2 = (v(xmod.x2p) + v(xmod.x2n)) / 2
 let x1 = v(xmod.x1p) - v(xmod.x1n)
 let x2 = v(xmod.x2p) - v(xmod.x2n)
 let strobe = v(xmod.strobe)
+let rst = v(xmod.rst)
+let rstb = v(xmod.rstb)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(clk) v(bit) v(rstint) v(done) word cm1 cm2 out1 out2 x1 x2 strobe
+wrdata waves.txt v(clk) v(bit) v(rstint) v(done) word cm1 cm2 out1 out2 x1 x2 strobe rst rstb
 rusage all
 .endc
 .end

@@ -65,9 +65,25 @@ xp2f   p2_lr  VSS VSS VDD VDD p2_fb  sky130_fd_sc_hd__inv_1 $ one NOR input
 * Reset
 * ----------------------------------------------------------------------------
 
-xrsta  RSTINT VSS VSS VDD VDD rst_a  sky130_fd_sc_hd__inv_1 $ one light load for the decimator output
+* RSTINT falls about 2 ns before P2D on the same rising edge. The reset is
+* therefore held by its own output until a delayed copy of P2D has fallen, as
+* hold = RSTINT | (hold & P2D). It sets at once with RSTINT, and in a
+* conversion its low output on A1 blocks the pull-down, so P2D cannot set it.
+
+* Release delay
+* The hold and its buffers alone follow P2D by a few tenths of a nanosecond.
+* The hold reads P2D through the bottom-plate RC instead, which keeps the
+* release clear of the DAC switches at every corner.
+xrps   P2D    VSS VSS VDD VDD rst_ps  sky130_fd_sc_hd__inv_1 $ drives the RC only
+xrpr   rst_ps rst_pr VSS sky130_fd_pr__res_high_po_0p35 l=45 $ as the bottom-plate delay
+xrpc   rst_pr VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as the bottom-plate delay
+xrpd   rst_pr VSS VSS VDD VDD rst_p2d sky130_fd_sc_hd__inv_1 $ small input keeps the crowbar on the slow ramp low
+
+* Set-dominant hold and buffers
+xhold  hold   rst_p2d RSTINT VSS VSS VDD VDD hold sky130_fd_sc_hd__a21o_1 $ its own output on A1 closes the loop
+xrsta  hold   VSS VSS VDD VDD rst_a  sky130_fd_sc_hd__inv_1 $ keeps the RST load off the hold
 xrst   rst_a  VSS VSS VDD VDD RST    sky130_fd_sc_hd__inv_2 $ reset switch gates of both integrators
-xrstb  RSTINT VSS VSS VDD VDD RSTB   sky130_fd_sc_hd__inv_2 $ as RST
+xrstb  hold   VSS VSS VDD VDD RSTB   sky130_fd_sc_hd__inv_2 $ as RST
 
 * Wire loads (estimates)
 cw1  clk_b  VSS 2f
@@ -85,5 +101,8 @@ cw12 p2_dnb VSS 2f
 cw13 p1_fb  VSS 3f
 cw14 p2_fb  VSS 3f
 cw15 rst_a  VSS 1f
+cw16 rst_ps  VSS 2f
+cw17 rst_p2d VSS 2f
+cw18 hold    VSS 3f
 
 .ends clockgen
