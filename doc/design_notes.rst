@@ -1193,3 +1193,47 @@ from its cycle count, without acc1. The failures below were met on the way. Runs
        its first 35 minutes.
      - None yet. The run time stays on the pending list.
      - conversion, tt, CI run on commit adf0375
+   * - RST fell 2.1 ns before P2D at tt, 2.5 ns at slow_cold and 1.8 ns at fast_hot, so the reset
+       did not end in the P2 state
+     - RSTINT was buffered straight into RST and RSTB. It falls about 1 ns after the rising CLK edge,
+       while P2D falls through the phase chain and the bottom-plate delay.
+     - A set-dominant hold, one sky130_fd_sc_hd__a21o_1 with its output on A1, RSTINT on B1 and P2D
+       through a copy of the bottom-plate RC on A2, drives the RST and RSTB buffers. Every node of it
+       is driven, and in a conversion its low output holds the pull-down off. RST and RSTB now change
+       1.72 to 1.85 ns after P2D and P2DB at fast_hot, 2.42 to 2.53 ns at tt and 3.65 to 3.89 ns at
+       slow_cold, and reach their rails 9.8, 12.7 and 17.1 ns before P1 rises. In transfer at
+       slow_cold RST rose in no conversion, no decision was wrong, and inl read 0.84 LSB and offset
+       -0.44 mV.
+     - clockgen at tt, slow_cold and fast_hot, and transfer at slow_cold, on commit bf1e6e6
+   * - clockgen showed RSTB rising 0.22 ns after RST fell at tt, with 0.12 V of ringing below VSS
+     - ngspice crossed the release in steps of 0.5 ns, so the hold, RST and RSTB all moved within one
+       step and each crossing was interpolated across it.
+     - Flat pulses put a corner every 50 ps from 1 to 17 ns after the release edge and for 4 ns after
+       the set edge. RSTB now follows RST by 0.036 ns at tt, 0.093 ns at slow_cold and 0.036 ns at
+       fast_hot.
+     - clockgen, tt
+   * - At fast_hot the stimulus flip-flop of clockgen changed state as each of its latches closed.
+       RSTINT fell at the first rising edge with D low, and from 10.7 us it was high through every
+       low phase of CLK, with RST following it.
+     - Not found. At tt and slow_cold the same flip-flop holds its state from the release to the
+       set. It looks like the numerical jumps of kit latches met earlier in this section.
+     - RSTINT comes right at the release edge (9/4 periods) and the set edge (37/4 periods), so the
+       margins are still read there. The bench does not check RST between the two, since transfer
+       counts the glitches with the decimator co-simulated. Its i_avg_ua at fast_hot (1.08 uA)
+       includes the toggling reset.
+     - clockgen, fast_hot
+   * - With the hold, x1' still starts the slow_cold conversions at -9.35, -9.75 and +5.34 mV (inputs
+       -0.6, 0 and +0.6 V), as it did before
+     - x1' already reads -9.68 mV 100 ns before the release edge of the -0.6 V conversion, with RST
+       high, and settles back to -9.39 mV 500 ns after it. The offset is therefore the state that the
+       reset itself holds while the phases run through it, not the order of the release. Why the
+       reset switches hold x1' there at slow_cold was not found.
+     - None yet. The start state stays on the pending list (reset_state).
+     - transfer, slow_cold, on commit bf1e6e6
+   * - In transfer at slow_cold, RST fell 7.7 ns after the CLK edge in the -0.6 V conversion and 6.2 ns
+       in the 0 V one
+     - The co-simulated loop steps about 1 ns across the release, and 0.7 to 1.4 ns across the CLK
+       edge, so the phase chain and the hold are integrated coarsely there. P2D is not saved in
+       transfer, so the order of RST and P2D inside the loop is shown by clockgen alone.
+     - None. No reset glitch and no wrong decision followed.
+     - transfer, slow_cold, on commit bf1e6e6

@@ -342,10 +342,12 @@ stage, which are not rebuilt yet, so each stands on the pending list.
      - RSTINT and P2 fell on the same edge through different chains, so x1' started each conversion
        3.9 to 10.9 mV off at slow_cold.
      - medium
-     - A kit latch that passed the release only after P2D had fallen and before P1 rose put RST 1.7
-       to 4.6 ns after P2D, but raised RST in mid-conversion at tt, so it was taken out.
-     - clockgen prints rst_after_p2d_ns and rst_before_p1_ns at every corner, and transfer prints
-       x1_start_mv for each conversion. Pending row reset_release.
+     - A kit latch that passed the release only after P2D had fallen and before P1 rose raised RST in
+       mid-conversion at tt, so it was taken out. A set-dominant hold of one kit a21o cell, its output
+       fed back, now keeps RST high until a delayed copy of P2D has fallen, and sets it at once with
+       RSTINT. RST falls 1.7 to 3.7 ns after P2D and reaches its rail 9.8 ns or more before P1.
+     - clockgen rows reset_after_p2d and reset_before_p1 at every corner, transfer row reset_glitches
+       (rises of RST inside a conversion), and x1_start_mv of transfer for each conversion.
    * - RB5
      - The halves of ota1 are not drawn alike (folp and foln 71.0 and 81.6 fF), the loads are not
        common-centroid and the mirrors are not around their references.
@@ -379,8 +381,9 @@ stage, which are not rebuilt yet, so each stands on the pending list.
      - Holding the phases off through reset leaves the bottom plates floating, and releasing RST in
        mid-P1 leaves Cs1 without its P2 common-mode charge.
      - high
-     - The phases run through reset. RST still falls about 2 ns before P2D (RB4).
-     - Row sum_cm_v of transfer at every corner. Pending row reset_release.
+     - The phases run through reset, and RST falls after P2D and before P1 (RB4).
+     - Rows sum_cm_v and reset_glitches of transfer and rows reset_after_p2d and reset_before_p1 of
+       clockgen, at every corner.
    * - RB11
      - The levers first named could not reach the run-time targets.
      - high
