@@ -1201,10 +1201,11 @@ from its cycle count, without acc1. The failures below were met on the way. Runs
        through a copy of the bottom-plate RC on A2, drives the RST and RSTB buffers. Every node of it
        is driven, and in a conversion its low output holds the pull-down off. RST and RSTB now change
        1.72 to 1.85 ns after P2D and P2DB at fast_hot, 2.42 to 2.53 ns at tt and 3.65 to 3.89 ns at
-       slow_cold, and reach their rails 9.8, 12.7 and 17.1 ns before P1 rises. In transfer at
-       slow_cold RST rose in no conversion, no decision was wrong, and inl read 0.84 LSB and offset
-       -0.44 mV.
-     - clockgen at tt, slow_cold and fast_hot, and transfer at slow_cold, on commit bf1e6e6
+       slow_cold, and reach their rails 9.8, 12.7 and 17.1 ns before P1 rises. In transfer RST rose in
+       no conversion and no decision was wrong, with inl 0.33 LSB and offset -0.11 mV at tt and
+       0.84 LSB and -0.44 mV at slow_cold. x1' started the tt conversions at +0.97, -0.57 and
+       +1.79 mV, no closer to zero than the 1.4 mV of the direct release.
+     - clockgen at tt, slow_cold and fast_hot, and transfer at tt and slow_cold, on commit bf1e6e6
    * - clockgen showed RSTB rising 0.22 ns after RST fell at tt, with 0.12 V of ringing below VSS
      - ngspice crossed the release in steps of 0.5 ns, so the hold, RST and RSTB all moved within one
        step and each crossing was interpolated across it.
