@@ -44,10 +44,7 @@ RCLKEDGE tclkedge 0 1meg
 * between clock edges: it took 34% off the load time of this bench and read
 * the power 2.3% high against the same run without it (design notes,
 * section 5). The co-simulated benches gain nothing from it and keep it off.
-* trtol 30 in place of 7 took 30% off the Newton iterations of a 60-cycle
-* section, with the same ones density and the power 1.2% lower; the phases,
-* the clock edges and the strobe keep their own corners.
-.options klu bypass=1 trtol=30
+.options klu bypass=1
 
 .control
 set num_threads=1

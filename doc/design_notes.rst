@@ -1335,5 +1335,12 @@ offset sections the 64-cycle offset run of mismatch sample 1.
        74,938), chgtol 1e-13 took 19%. With trtol 30 the ones density (37 of 55), x2' within 0.22 V
        and the power (27.93 against 28.28 uW) stayed with the baseline, since the clock edges, the
        phases and the strobe keep their corners.
-     - The conversion bench takes trtol 30. Its whole-conversion run is recorded in the README.
+     - The conversion bench took trtol 30 for the next row.
      - conversion sections
+   * - With trtol 30 the whole conversion read D = 33,651 against 22,016 from its own bitstream
+     - The longer steps let the decimator's kit latches jump, as in the netlist check of section 9,
+       so the transistor decimator miscounted while the modulator's bitstream stayed right. The run
+       took 2,326 s and 39,980 timepoints against 3,487 s and 65,970.
+     - The conversion bench is back to trtol 7. The loose step serves the modulator but not the
+       decimator, whose latches need the short steps.
+     - conversion, tt, CI run under taskset -c 0,1 on commit f348d71
