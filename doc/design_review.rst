@@ -327,9 +327,9 @@ stage, which are not rebuilt yet, so each stands on the pending list.
      - CI did not land on a slower machine (2 h 13 min, 733 core-minutes) and took 317 core-minutes on
        the recorded one. dc_transfer and the model bench simulated the same three conversions.
      - high
-     - One transfer bench for the conversions and the model, a 16-cycle hold-off and a decimator
-       without acc1. A 64-cycle offset read was tried and not adopted (RB11).
-     - README run-time table. The two-core run is on the pending list (run_time).
+     - One transfer bench for the conversions and the model, a 16-cycle hold-off, a decimator
+       without acc1, offset samples of 64 integrating cycles (RB11) and KLU in the co-simulated decks.
+     - README run-time table, with the two-core run, and pending row run_time.
    * - RB3
      - The common-mode feedback converged by 0.92 and 0.944 a cycle, so a 16-cycle hold-off left
        integrator 2 at 0.13 V at fast_hot. Its reference vbn left the outputs tens of millivolts high.
@@ -388,10 +388,11 @@ stage, which are not rebuilt yet, so each stands on the pending list.
      - The levers first named could not reach the run-time targets.
      - high
      - The levers of the architecture's budget section with their reach. The 64-cycle residue read
-       agreed within 0.05 mV on four mismatch samples before the preset start, but read 16.2 mV
-       against 5.4 mV in one sample after it, so the samples stay whole conversions.
-     - transfer prints the 64-cycle read of its 0 V conversion against the whole read at every
-       corner. README run-time table and pending row run_time.
+       once read 16.2 mV against 5.4 mV, on a tree whose release latch raised RST in mid-conversion.
+       Without the latch, all ten whole-conversion samples of a CI run read the same within 0.03 mV
+       over their first 64 cycles, so the samples integrate 64 cycles.
+     - Row offset_agreement of transfer (64-cycle read of the 0 V conversion within 0.1 mV of the
+       whole read) at every corner. README run-time table and pending row run_time.
    * - RB12
      - The targets did not cover the machines that they claimed, and a time-out of three times a
        run is shorter than that run on the slower machine.
