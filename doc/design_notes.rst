@@ -1344,3 +1344,12 @@ offset sections the 64-cycle offset run of mismatch sample 1.
      - The conversion bench is back to trtol 7. The loose step serves the modulator but not the
        decimator, whose latches need the short steps.
      - conversion, tt, CI run under taskset -c 0,1 on commit f348d71
+   * - The CI run under ``taskset -c 0,1`` was stopped after 85.7 minutes, before its block benches,
+       the flow and the faults
+     - signoff gave its two workers transfer at tt and slow_cold first, so the conversion bench
+       started only after 35 minutes. transfer took 105.6 core-minutes (7.8 ms a timepoint beside
+       two to six other runs on the other cores), the conversion 38.8 minutes, the ten offset samples
+       19.8 core-minutes. With the conversion failed (row above), the run was stopped to free the
+       cores for the 8-core CI run of the final tree.
+     - None. The two-core run stays on the pending list (run_time).
+     - CI under ``taskset -c 0,1``, clean clone of commit f348d71
