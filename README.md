@@ -36,7 +36,7 @@ The datasheet, doc/datasheet.md, gives the pins and their timing, every row of t
 its figure at each corner and the source of that figure, the supply currents, the noise, the areas and
 the main curves. This section keeps what the datasheet does not: the run time and the layout.
 
-The figures come from `signoff run` in a clean clone (the CI script on commit adf0375, 24 December
+The figures come from `signoff run` in a clean clone (the CI script on commit d8171d0, 24 December
 2026). The ota1 and settling figures, and every bench that holds the first integrator, use the
 extraction of the drawn sampler1 and ota1; ota2, the samplers' second stage, the comparator, the bias
 and the clock generator are schematics with estimated wire loads. The model's figures come from
@@ -45,55 +45,63 @@ estimate from .noise. The limits are the specification's, and signoff/pending li
 not met or not run.
 
 In that run signoff/integrator1.toml ended SIGNOFF PASS and signoff/adc.toml SIGNOFF OPEN. Every row of
-the specification was met at every corner, and all five planted faults (four in signoff/adc.toml, one
+the specification was met at every corner, and all six planted faults (five in signoff/adc.toml, one
 in signoff/integrator1.toml) were caught. The one open row is decision_errors, a row of the project's
-own: transfer made 3 decisions of 768 against the sign of x2' at fast_hot, none at tt and slow_cold
+own: transfer made 2 decisions of 768 against the sign of x2' at fast_hot, none at tt and slow_cold
 (pending). The whole-ADC conversion with the decimator as its kit transistors (bench conversion, tt,
-+0.3 V) read D = 22016, equal to the word of its own bitstream (error 0 LSB), and measured 27.79 uW.
-The stretch goal of 20 uW is missed (pending item power_stretch). The model's SNDR is 79.0, 79.3 and
-78.6 dB at tt, slow_cold and fast_hot, and it agrees with the transistors within 0.037 %FS. The ten
-offset samples, each a whole conversion, read -3.40 to +3.62 mV.
++0.3 V) read D = 22015, equal to the word of its own bitstream, and measured 28.08 uW. The stretch
+goal of 20 uW is missed (pending item power_stretch). The model's SNDR is 79.0, 79.2 and 78.7 dB at
+tt, slow_cold and fast_hot, and it agrees with the transistors within 0.045 %FS. The ten offset
+samples, each read from 64 integrating cycles, read -4.72 to +4.48 mV. The reset now ends 1.7 to 3.9
+ns after P2D falls and 9.8 ns or more before P1 rises (bench clockgen), with no reset glitch inside
+any conversion.
 
 ## Run time
 
 The run-time budget is 45 minutes of wall time for CI on 8 cores, 160 core-minutes, and 35 minutes for
 the transistor conversion on one idle core. None is met yet (pending item run_time). The CI run above
-took 3,568 s (59.5 minutes) of wall time and 298.7 core-minutes of user time (1.8 more of system time),
-with a CI attempt on commit b042c14 beside it for its first 11 minutes. The table below gives each
-long bench's cost in that run, by `rusage all` in each run folder.
+took 3,470 s (57.8 minutes) of wall time and 195.9 core-minutes of user time, with nothing else
+running on the machine. The table below gives each long bench's cost in that run, by `rusage all` in
+each run folder.
 
 | Bench | Runs | Core-minutes | Timepoints a cycle | Time a timepoint |
 |---|---|---|---|---|
-| transfer (three conversions and block runs a corner) | 3 | 115.3 | 261 (800 cycles a run) | 8.5 ms |
-| offset (whole conversions, ten samples) | 10 | 118.0 | 263 (278 cycles a run) | 9.7 ms |
-| conversion (decimator as transistors) | 1 | 58.1 | 237 (278 cycles) | 52.9 ms |
-| settling | 3 | 9.5 | | 4.1 ms |
-| bit_timing | 3 | 4.4 | | 20.0 ms |
+| transfer (three conversions and block runs a corner) | 3 | 87.6 | 258 (820 cycles a run) | 6.4 ms |
+| conversion (decimator as transistors) | 1 | 54.9 | 239 (278 cycles) | 49.5 ms |
+| offset (64 integrating cycles, ten samples) | 10 | 27.7 | 261 (86 cycles a run) | 7.4 ms |
+| settling | 3 | 10.3 | | 4.3 ms |
+| bit_timing | 3 | 5.2 | | 23.3 ms |
+| clockgen | 3 | 3.3 | | 0.8 ms |
 
-The remaining benches, the faults and the build take the other 13 core-minutes or so. The conversion
-bench took 3,487 s (58.1 minutes): it ran at a load of 8 to 9 for its first 35 minutes and nearly alone
-after that. The CI attempt on commit b042c14 (which still had the reset release latch) took 3,879 s of
-wall time and 261.9 core-minutes, with its offset samples read from 64 cycles, and its conversion bench
-3,765 s. The CI run on commit 30e7dae, before this work, took 58.4 minutes and 317.0 core-minutes.
+The remaining benches, the faults and the build take the rest. The conversion bench ran at a load of 8
+for its first 35 minutes or so and nearly alone after that, so its time is the CI's wall time. The CI
+run on commit adf0375 took 59.5 minutes and 298.7 core-minutes, with whole-conversion offset samples
+(118.0 core-minutes) and the Sparse solver in the co-simulated decks.
 
-The transfer bench took about a quarter less than the dc_transfer and model benches that it replaces (152
-core-minutes), and the 16-cycle hold-off and the decimator without acc1 (2,317 transistors against
-2,591) took 14% off the conversion bench's timepoints. Each timepoint cost more under CI's load than
-in the earlier runs, so the times a run did not fall as far as the counts. The short offset samples,
-which would have saved about 90 core-minutes, read one mismatch sample 10.8 mV off its whole conversion
-on the same tree (design notes, section 8), so the samples stay whole conversions. A run under
-`taskset -c 0,1`, as a 2-core machine would run CI, was not made, and at these figures it would take
-about two and a half hours, past CI's 120 minutes. A machine 1.85 to 2.85 times slower than this one, as
-the second machine of the built converter's review was, is not covered either: its conversion bench
-alone would take 1.8 to 2.8 hours. Each bench's time-out is at least four times its run above
-(conversion 240 minutes, transfer 160, offset 50), taken from the runs under load above, since no idle run of this tree was made.
+The offset samples now integrate 64 cycles, which reads each of the ten mismatch samples within
+0.03 mV of its whole conversion, and KLU took 14% off the co-simulated decks with the same figures
+(design notes, sections 8 and 10). The conversion bench is not faster: a 200 ns step, Gear
+integration, a looser reltol and a strobe aid cut to the strobe alone were tried and each cost
+accuracy or time, and trtol 30, which took 40% off its timepoints, let the transistor decimator
+miscount (D 33,651 against 22,016 from its bitstream), so it was taken out.
+
+One CI run under `taskset -c 0,1`, as a 2-core machine would run it, was made on commit f348d71 (with
+trtol 30 in the conversion bench) in a clean clone, beside two to six other runs on the other six
+cores. It was stopped after 85.7 minutes, before the block benches, the flow and the faults, once its
+conversion bench had failed; transfer took 105.6 core-minutes there and the conversion 38.8 minutes.
+The whole of it would take about 105 minutes with that conversion and about two hours with the one
+now in CI, past the 100-minute target and near CI's 120 minutes. A machine 1.85 to 2.85 times slower
+than this one, as the second machine of the built converter's review was, is not covered either: its
+conversion bench alone would take 1.5 to 2.5 hours. Each bench's time-out is at least four times its
+run above (conversion 240 minutes, transfer 160, offset 20), taken from runs under load, since no idle
+run of this tree was made.
 
 What sets the conversion bench's time (design notes, sections 4 and 5): three quarters of it is the
 evaluation of the decimator's transistors, which ngspice repeats at every Newton iteration although
 they switch only in the few nanoseconds after a clock edge. Bypass took a third off that load and
 reads the power 2.3% high against a run without it. The benches' clock has 0.5 ns edges with one corner
 0.2 ns into every rising edge, the comparator's strobe has nine corners 1 ns apart around its first
-delay, and the conversion bench takes a 200 ns maximum step, while the precision benches keep 50 ns.
+delay, and the conversion bench takes a 200 ns maximum step, while the co-simulated benches keep 50 ns.
 
 ## Layout
 

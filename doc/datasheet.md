@@ -57,25 +57,25 @@ not met yet or not measured, and signoff/pending gives their best figures.
 
 <!-- table: written by doc/spec_table.py -->
 
-Figures from `signoff run signoff/adc.toml`, CI script in a clean clone of commit adf0375, 24 December 2026, ota1 and sampler1 extracted. Each cell is the worst value printed at that corner, and the margin is the worst over the corners.
+Figures from `signoff run signoff/adc.toml`, CI script in a clean clone of commit d8171d0, 24 December 2026. Each cell is the worst value printed at that corner, and the margin is the worst over the corners.
 
 | Row | Limit | tt | slow_cold | fast_hot | Margin | Source |
 |---|---|---|---|---|---|---|
 | conversion | at most 65 LSB | 1.00 | 2.00 | 1.00 | 63.0 | transistors, ota1 and sampler1 extracted |
 | conversion_typical | at most 0 LSB | 0 |  |  | 0 | transistors, ota1 and sampler1 extracted |
-| inl | at most 4 LSB | 0.251 | 0.753 | 0.167 | 3.25 | transistors, ota1 and sampler1 extracted |
-| gain_error | at most 2 %FS | 0.0138 | 0.0689 | 0.0092 | 1.93 | transistors, ota1 and sampler1 extracted |
-| offset | -8 to 8 mV | -0.110 | -0.386 | -0.165 | 7.61 | transistors, ota1 and sampler1 extracted |
-| offset_mismatch | -8 to 8 mV | 3.62 |  |  | 4.38 | transistors, ota1 and sampler1 extracted, ten mismatch samples |
+| inl | at most 4 LSB | 0.167 | 0.0837 | 0.0837 | 3.83 | transistors, ota1 and sampler1 extracted |
+| gain_error | at most 2 %FS | 0.0184 | 0.0781 | 0.0046 | 1.92 | transistors, ota1 and sampler1 extracted |
+| offset | -8 to 8 mV | -0.110 | -0.110 | -0.110 | 7.89 | transistors, ota1 and sampler1 extracted |
+| offset_mismatch | -8 to 8 mV | -4.72 |  |  | 3.28 | transistors, ota1 and sampler1 extracted, ten mismatch samples |
 | settling | at most 1.5 us | 0.909 | 1.27 | 0.635 | 0.230 | transistors, ota1 and sampler1 extracted |
 | ota1_phase_margin | at least 50 deg | 64.7 | 64.8 | 64.3 | 14.3 | transistors, ota1 and sampler1 extracted |
 | ota1_gain | at least 80 dB | 83.6 | 82.8 | 83.6 | 2.80 | transistors, ota1 and sampler1 extracted |
 | ota2_phase_margin | at least 50 deg | 58.1 | 55.9 | 60.9 | 5.92 | schematic |
 | bias_startup | at most 20 us | 1.32 | 2.14 | 0.888 | 17.9 | schematic |
-| sndr | at least 74 dB | 79.0 | 79.3 | 78.6 | 4.64 | model |
-| model_agreement | at most 0.05 %FS | 0.0204 | 0.0368 | 0.0204 | 0.0132 | model against transistors |
-| power | at most 30 uW | 27.8 |  |  | 2.21 | transistors, ota1 and sampler1 extracted |
-| power_stretch (stretch) | at most 20 uW | 27.8 |  |  | -7.79 (missed) | transistors, ota1 and sampler1 extracted |
+| sndr | at least 74 dB | 79.0 | 79.2 | 78.7 | 4.70 | model |
+| model_agreement | at most 0.05 %FS | 0.0204 | 0.0449 | 0.0163 | 0.0051 | model against transistors |
+| power | at most 30 uW | 28.1 |  |  | 1.92 | transistors, ota1 and sampler1 extracted |
+| power_stretch (stretch) | at most 20 uW | 28.1 |  |  | -8.08 (missed) | transistors, ota1 and sampler1 extracted |
 | logic_bench | at most 0 | 0 |  |  | 0 | RTL and gates (Icarus) |
 | logic_reset | at most 0 | 0 |  |  | 0 | RTL and gates (Icarus) |
 | flow_drc | at most 0 | 0 |  |  | 0 | routed decimator (OpenROAD) |
@@ -104,8 +104,8 @@ The sum at tt is 15.4 uA, about 28 uW at 1.8 V with the reference, inside the 30
 20 uW stretch goal. ota1 draws 2.3 times its budget, because its extracted settling at slow_cold is
 limited by the slewing of its class-A output stage, and its replica reference adds about 0.45 uA. The
 whole-ADC conversion with the decimator as transistors (bench conversion, tt, +0.3 V, ota1 and sampler1
-extracted, in the sign-off run of section 4) measured 27.79 uW over the conversion, and its word
-equalled the word of its own bitstream (22,016). That bench runs with ngspice's bypass for speed, which
+extracted, in the sign-off run of section 4) measured 28.08 uW over the conversion, and its word
+equalled the word of its own bitstream (22,015). That bench runs with ngspice's bypass for speed, which
 read the power 2.3% higher in an otherwise equal pair of runs with an earlier clock-edge aid (27.29
 against 26.68 uW, 24 December; design notes, section 5).
 
