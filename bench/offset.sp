@@ -1,4 +1,4 @@
-lorsig offset: one whole conversion at 0 V, decimator co-simulated
+lorsig offset: 64 integrating cycles at 0 V, decimator co-simulated
 
 * ----------------------------------------------------------------------------
 * Bench

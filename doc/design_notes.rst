@@ -1278,7 +1278,8 @@ minutes against 35. The trials below look for the cost of each run in the solver
 step and the logic. Each compares the same section of a deck, so the iterations and timepoints can be
 compared directly while the seconds carry the load of the other runs on the 8 cores (2 to 9 on 24
 December). The conversion sections run 60 integrating cycles of the +0.3 V conversion at tt, and the
-offset sections the 64-cycle offset run of mismatch sample 1.
+offset sections the 64-cycle offset run of mismatch sample 1, with ota1 and sampler1 extracted and
+the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1

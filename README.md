@@ -53,8 +53,8 @@ own: transfer made 2 decisions of 768 against the sign of x2' at fast_hot, none 
 goal of 20 uW is missed (pending item power_stretch). The model's SNDR is 79.0, 79.2 and 78.7 dB at
 tt, slow_cold and fast_hot, and it agrees with the transistors within 0.045 %FS. The ten offset
 samples, each read from 64 integrating cycles, read -4.72 to +4.48 mV. The reset now ends 1.7 to 3.9
-ns after P2D falls and 9.8 ns or more before P1 rises (bench clockgen), with no reset glitch inside
-any conversion.
+ns after P2D falls and 9.8 ns or more before P1 rises (bench clockgen, clock generator as a
+schematic), with no reset glitch inside any conversion of transfer.
 
 ## Run time
 

@@ -41,7 +41,7 @@ away. The loop benches drive CLK through 1 kOhm with edges of 0.5 ns.
 | RST_N low | clears the decimator at once. RST_N must stay low until VDD is within its range, as the SoC's power-on reset holds it. |
 | RST_N release | passes two synchronizer flops, then a hold-off of 16 cycles (62 us) keeps the integrators reset while the bias starts. The common-mode feedback of both OTAs is preset through every reset, so it needs no settling time of its own. |
 | START | sampled on a rising CLK edge. A START during the hold-off, or in the two synchronizer cycles after the release, is kept and starts the first conversion when the hold-off ends. A START during a conversion is ignored. |
-| Conversion | 2 reset cycles and 256 integrating cycles, 258 cycles (1 ms). The integrators' reset is held past the rising CLK edge until P2D has fallen, and released 1.7 to 3.9 ns after P2D and 9.8 to 17.6 ns before P1 rises (bench clockgen, three corners). Each decision is registered on the rising CLK edge after its strobe. |
+| Conversion | 2 reset cycles and 256 integrating cycles, 258 cycles (1 ms). The integrators' reset is held past the rising CLK edge until P2D has fallen, and released 1.7 to 3.9 ns after P2D and 9.8 to 17.6 ns before P1 rises (bench clockgen, clock generator as a schematic, CI run on commit d8171d0). Each decision is registered on the rising CLK edge after its strobe. |
 | D and DONE | D is loaded, with the last decision, and DONE rises on the rising edge that ends the 256th integrating cycle. D holds its word until the next one is loaded. |
 | DONE falls | at the START that a conversion from idle takes, or as integration begins when START is held high |
 
