@@ -62,6 +62,11 @@ xclock vdd 0 clk vdd p1 p1b p1d p1db p2 p2b p2d p2db strobe rst rstb clockgen
 xquant vdd 0 inp inn strobe bit bitb comparator
 xdec   clk bit bit_clock vdd 0 decimator_sampling
 
+* The latch's difference copied onto 100 pF, so that the step control
+* follows the regeneration (bench/strobe_aid.spice); it loads no node.
+BLATCH latch_diff 0 V = v(xquant.outp) - v(xquant.outm)
+CLATCH latch_diff 0 100p
+
 * Next-stage loads (estimates)
 * Switch gates and wiring of both samplers on the phases, BIT and BITB, and
 * the reset switches on RST and RSTB.

@@ -24,6 +24,11 @@ VIN   vin 0 0.3
 XADC  vdd 0 vref inp inn clk start rst_n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 +     done adc
 
+* The latch's difference copied onto 100 pF, so that the step control
+* follows the regeneration (bench/strobe_aid.spice); it loads no node.
+BLATCH latch_diff 0 V = v(xadc.xmod.xquant.outp) - v(xadc.xmod.xquant.outm)
+CLATCH latch_diff 0 100p
+
 * timepoint after each rising clock edge
 * The clock source's own corners start most edges with steps of 0.05 ns, but
 * at about one rising edge in eight ngspice took no step cut at the corner

@@ -32,6 +32,11 @@ XDEC  clk rst_n start bit d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 
 CBIT  bit    0 10f
 CRST  rstint 0 20f
 
+* The latch's difference copied onto 100 pF, so that the step control
+* follows the regeneration (bench/strobe_aid.spice); it loads no node.
+BLATCH latch_diff 0 V = v(xmod.xquant.outp) - v(xmod.xquant.outm)
+CLATCH latch_diff 0 100p
+
 * KLU took 14% off a 64-cycle offset run against Sparse, with the same read
 .options klu
 

@@ -84,6 +84,11 @@ CBIT   bit    0 10f
 CRST   rstint 0 20f
 CDONE  done   0 10f
 
+* The latch's difference copied onto 100 pF, so that the step control
+* follows the regeneration (bench/strobe_aid.spice); it loads no node.
+BLATCH latch_diff 0 V = v(xmod.xquant.outp) - v(xmod.xquant.outm)
+CLATCH latch_diff 0 100p
+
 .control
 set num_threads=1
 * ngspice drops trtol to 1 when XSPICE devices are present, which triples the

@@ -7,10 +7,23 @@
 * or more, and settle on the wrong side. This flat source holds the step
 * there to 0.3 ns with a corner every 1 ns.
 *
-* Steps of 0.1 to 0.3 ns across the edge still resolve a few decisions within
-* 8 mV of zero on the wrong side, three of 768 at fast_hot. Rerun from the
-* same state with steps under 25 ps, those decisions come out right and the
-* kickback drives x2' away from zero, so they are the simulator's.
+* Steps of 0.1 to 0.5 ns inside the regeneration still turned a few decisions
+* within 8 mV of zero, two or three of 768 at fast_hot. The latch's difference
+* grows as exp(t/tau) there, and an implicit step longer than about 2 tau
+* turns its sign: the trapezoidal factor (1 + h/2tau) / (1 - h/2tau) is
+* negative, and outp - outm went +1.3, -44, +68 mV in three steps. The step
+* control did not stop it, since it weighs each node's error against that
+* node's own charge, and the difference is a few mV on nodes near VDD. Each
+* deck with the comparator in its loop (transfer, offset, conversion,
+* bit_timing, powerup) therefore copies outp - outm onto a 100 pF capacitor
+* by a controlled source (BLATCH, CLATCH), which loads no node; there the
+* charge tolerance of 1e-14 C is 0.1 mV of difference, and the step control
+* holds the steps inside the growth. With it the comparator alone, strobed
+* by a kit inverter at the loop decks' settings, decided three sets of 120
+* inputs of 0.3 to 8 mV right at each corner, where without it 0 to 69 of 120
+* went wrong; it added about 10% to that deck's timepoints (design notes,
+* section 9). The corners below stay, since without them the strobe's edge
+* is crossed in one long step and 13 to 17 of 120 still went wrong.
 *
 * The window cannot shrink to the strobe alone. The clock generator's
 * simulated timing moves with the steps before the strobe, and with corners
