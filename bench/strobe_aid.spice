@@ -11,7 +11,7 @@
 * within 8 mV of zero, two or three of 768 at fast_hot. The latch's difference
 * grows as exp(t/tau) there, and an implicit step longer than about 2 tau
 * turns its sign: the trapezoidal factor (1 + h/2tau) / (1 - h/2tau) is
-* negative, and outp - outm went +1.3, -44, +68 mV in three steps. The step
+* negative, and outp - outm went -30, -116, +1155 mV in two steps. The step
 * control did not stop it, since it weighs each node's error against that
 * node's own charge, and the difference is a few mV on nodes near VDD. Each
 * deck with the comparator in its loop (transfer, offset, conversion,

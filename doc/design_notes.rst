@@ -1269,6 +1269,27 @@ from its cycle count, without acc1. The failures below were met on the way. Runs
        transfer, so the order of RST and P2D inside the loop is shown by clockgen alone.
      - None. No reset glitch and no wrong decision followed.
      - transfer, slow_cold, on commit bf1e6e6
+   * - Transfer at fast_hot still made 2 decisions of 768 against the sign of x2' (+2.7 and -3.6 mV)
+       in the CI run on commit d8171d0
+     - The latch's difference grows as exp(t/tau) in the regeneration, and ngspice stepped 0.1 to
+       0.45 ns there. An implicit step longer than about 2 tau turns the sign of a growing mode, since
+       the trapezoidal factor (1 + h/2tau) / (1 - h/2tau) is then negative. In a copy of the
+       comparator strobed by a kit inverter at fast_hot, outp - outm went -30, -116 and +1,155 mV in
+       steps of 0.08 and 0.15 ns with -2.2 mV at the input. The step control weighs each node's error against that node's own
+       charge near VDD, so a difference of a few millivolts escaped it.
+     - The loop decks (transfer, offset, conversion, bit_timing, powerup) copy outp - outm onto
+       100 pF through a controlled source that loads no node, so the step control follows the
+       difference itself. The comparator copy then decided three sets of 120 inputs of 0.3 to 8 mV
+       right at each corner, where 0 to 69 of 120 went wrong without it. A longer comparator tail
+       (L of 0.5, 1, 2 and 4 um) was tried first and gave 0 to 96 wrong of 120 with no trend, so the
+       comparator is unchanged. Transfer made no wrong decision at any corner, with 4 to 6% more
+       timepoints (219,981 to 223,447 against 211,293 to 211,507) and words within 2 LSB of the CI
+       run (inl 0.25, 0.59 and 0.25 LSB at tt, slow_cold and fast_hot). make powerup at fast_hot read
+       the first word 0 LSB off after both ramps with no wrong decision. bit_timing read the same
+       margins within 0.07 ns.
+     - comparator copy at the loop decks' settings, 120 cycles a run, every corner (deck not kept);
+       transfer and bit_timing at every corner and powerup_1us and powerup_1ms at fast_hot on commit
+       e95a14a, beside 5 to 8 other runs
 
 10. Run time
 ============
