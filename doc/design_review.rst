@@ -320,9 +320,11 @@ stage, which are not rebuilt yet, so each stands on the pending list.
        D loads the last decision on its own edge.
      - bit_timing bench (comparator, clock generator and the decimator's clock path and BIT registers
        as kit transistors, CLK from a kit buffer) with rows bit_setup, bit_hold and
-       bit_strobe_clearance at every corner, and the fault count_falling_edge.patch. The power-up run
-       at fast_hot (1 us ramp) read no wrong decision once its steps across the falling edge were
-       bounded (design notes, section 9).
+       bit_strobe_clearance at every corner, and the fault count_falling_edge.patch. make powerup at
+       fast_hot read the first word 0 LSB off with no wrong decision after the 1 us and the 1 ms ramp
+       on commit e95a14a, once its steps across the falling edge were bounded and the loop decks
+       followed the latch's regeneration (design notes, section 9). Row decision_errors of transfer
+       at every corner.
    * - RB2
      - CI did not land on a slower machine (2 h 13 min, 733 core-minutes) and took 317 core-minutes on
        the recorded one. dc_transfer and the model bench simulated the same three conversions.
