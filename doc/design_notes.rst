@@ -1375,3 +1375,19 @@ the other blocks as schematics.
        cores for the 8-core CI run of the final tree.
      - None. The two-core run stays on the pending list (run_time).
      - CI under ``taskset -c 0,1``, clean clone of commit f348d71
+   * - The CI run under ``taskset -c 0,1`` took 97.3 minutes (5,840 s) and 191.7 core-minutes
+     - It passed (rc 0, SIGNOFF OPEN with decision_errors the one open row, faults 5 of 5). signoff
+       gave its two workers transfer at tt and slow_cold first and started the conversion bench
+       34 minutes into the run, so the conversion (53.4 minutes) set the wall time, and the block
+       benches and the faults took the last 10 minutes. transfer took 92.6 core-minutes, the ten
+       offset samples 23.1 and the faults 3.5 minutes. Three to eight runs of other work shared the other six cores. The run meets the
+       100-minute target with 2.7 minutes to spare, and a machine slower by a few percent would miss
+       it.
+     - None. The 45-minute and 160-core-minute targets of the 8-core run stay on the pending list.
+     - CI under ``taskset -c 0,1``, clean clone of commit 0900b36, 25 December
+   * - The latch monitor of the loop decks added timepoints
+     - The capacitor that follows the latch's difference holds the step short in each regeneration.
+       transfer took 219,981 to 223,447 timepoints a corner against 211,293 to 211,507, and the
+       conversion bench 68,435 against 66,533 (54.1 minutes beside three to five other runs).
+     - None. It is the price of decisions that do not turn sign inside a step (section 9).
+     - transfer at every corner and conversion at tt on commit e95a14a

@@ -36,7 +36,7 @@ The datasheet, doc/datasheet.md, gives the pins and their timing, every row of t
 its figure at each corner and the source of that figure, the supply currents, the noise, the areas and
 the main curves. This section keeps what the datasheet does not: the run time and the layout.
 
-The figures come from `signoff run` in a clean clone (the CI script on commit d8171d0, 24 December
+The figures come from `signoff run` in a clean clone (the CI script on commit 105fa59, 25 December
 2026). The ota1 and settling figures, and every bench that holds the first integrator, use the
 extraction of the drawn sampler1 and ota1; ota2, the samplers' second stage, the comparator, the bias
 and the clock generator are schematics with estimated wire loads. The model's figures come from
@@ -44,12 +44,12 @@ model/loop.py with the block figures of the transfer bench at each corner, and i
 estimate from .noise. The limits are the specification's, and signoff/pending lists each row that is
 not met or not run.
 
-In that run signoff/integrator1.toml ended SIGNOFF PASS and signoff/adc.toml SIGNOFF OPEN. Every row of
-the specification was met at every corner, and all six planted faults (five in signoff/adc.toml, one
-in signoff/integrator1.toml) were caught. The one open row is decision_errors, a row of the project's
-own: transfer made 2 decisions of 768 against the sign of x2' at fast_hot, none at tt and slow_cold
-(pending). The whole-ADC conversion with the decimator as its kit transistors (bench conversion, tt,
-+0.3 V) read D = 22015, equal to the word of its own bitstream, and measured 28.08 uW. The stretch
+In that run signoff/integrator1.toml and signoff/adc.toml both ended SIGNOFF PASS. Every row of the
+specification and of the project's own was met at every corner, and all six planted faults (five in
+signoff/adc.toml, one in signoff/integrator1.toml) were caught. transfer made no decision against the
+sign of x2' in its 768 at any corner. The whole-ADC conversion with the decimator as its kit
+transistors (bench conversion, tt, +0.3 V) read D = 22015, equal to the word of its own bitstream, and
+measured 27.60 uW. The stretch
 goal of 20 uW is missed (pending item power_stretch). The model's SNDR is 79.0, 79.2 and 78.7 dB at
 tt, slow_cold and fast_hot, and it agrees with the transistors within 0.045 %FS. The ten offset
 samples, each read from 64 integrating cycles, read -4.72 to +4.48 mV. The reset now ends 1.7 to 3.9
@@ -60,39 +60,42 @@ schematic), with no reset glitch inside any conversion of transfer.
 
 The run-time budget is 45 minutes of wall time for CI on 8 cores, 160 core-minutes, and 35 minutes for
 the transistor conversion on one idle core. None is met yet (pending item run_time). The CI run above
-took 3,470 s (57.8 minutes) of wall time and 195.9 core-minutes of user time, with nothing else
+took 2,994 s (49.9 minutes) of wall time and 172.1 core-minutes of user time, with nothing else
 running on the machine. The table below gives each long bench's cost in that run, by `rusage all` in
 each run folder.
 
 | Bench | Runs | Core-minutes | Timepoints a cycle | Time a timepoint |
 |---|---|---|---|---|
-| transfer (three conversions and block runs a corner) | 3 | 87.6 | 258 (820 cycles a run) | 6.4 ms |
-| conversion (decimator as transistors) | 1 | 54.9 | 239 (278 cycles) | 49.5 ms |
-| offset (64 integrating cycles, ten samples) | 10 | 27.7 | 261 (86 cycles a run) | 7.4 ms |
-| settling | 3 | 10.3 | | 4.3 ms |
-| bit_timing | 3 | 5.2 | | 23.3 ms |
-| clockgen | 3 | 3.3 | | 0.8 ms |
+| transfer (three conversions and block runs a corner) | 3 | 75.5 | 271 (820 cycles a run) | 5.3 ms |
+| conversion (decimator as transistors) | 1 | 47.3 | 246 (278 cycles) | 41.4 ms |
+| offset (64 integrating cycles, ten samples) | 10 | 26.2 | 274 (86 cycles a run) | 6.7 ms |
+| settling | 3 | 9.5 | | 4.0 ms |
+| bit_timing | 3 | 4.3 | | 18.8 ms |
+| clockgen | 3 | 2.7 | | 0.7 ms |
 
 The remaining benches, the faults and the build take the rest. The conversion bench ran at a load of 8
-for its first 35 minutes or so and nearly alone after that, so its time is the CI's wall time. The CI
-run on commit adf0375 took 59.5 minutes and 298.7 core-minutes, with whole-conversion offset samples
-(118.0 core-minutes) and the Sparse solver in the co-simulated decks.
+for its first 30 minutes or so and alone after that, so its time is the CI's wall time. The CI runs on
+commits d8171d0 and adf0375 took 57.8 and 59.5 minutes and 195.9 and 298.7 core-minutes, the second
+with whole-conversion offset samples (118.0 core-minutes) and the Sparse solver in the co-simulated
+decks.
 
 The offset samples now integrate 64 cycles, which reads each of the ten mismatch samples within
 0.03 mV of its whole conversion, and KLU took 14% off the co-simulated decks with the same figures
-(design notes, sections 8 and 10). The conversion bench is not faster: a 200 ns step, Gear
-integration, a looser reltol and a strobe aid cut to the strobe alone were tried and each cost
-accuracy or time, and trtol 30, which took 40% off its timepoints, let the transistor decimator
-miscount (D 33,651 against 22,016 from its bitstream), so it was taken out.
+(design notes, sections 8 and 10). The loop decks copy the comparator's latch difference onto a
+capacitor, so that no decision turns sign inside a long step, which costs 3 to 6% more timepoints. The
+conversion bench is not faster: a 200 ns step, Gear integration, a looser reltol and a strobe aid cut
+to the strobe alone were tried and each cost accuracy or time, and trtol 30, which took 40% off its
+timepoints, let the transistor decimator miscount (D 33,651 against 22,016 from its bitstream), so it
+was taken out.
 
-One CI run under `taskset -c 0,1`, as a 2-core machine would run it, was made on commit f348d71 (with
-trtol 30 in the conversion bench) in a clean clone, beside two to six other runs on the other six
-cores. It was stopped after 85.7 minutes, before the block benches, the flow and the faults, once its
-conversion bench had failed; transfer took 105.6 core-minutes there and the conversion 38.8 minutes.
-The whole of it would take about 105 minutes with that conversion and about two hours with the one
-now in CI, past the 100-minute target and near CI's 120 minutes. A machine 1.85 to 2.85 times slower
-than this one, as the second machine of the built converter's review was, is not covered either: its
-conversion bench alone would take 1.5 to 2.5 hours. Each bench's time-out is at least four times its
+One CI run under `taskset -c 0,1`, as a 2-core machine would run it, was made on commit 0900b36 in a
+clean clone, beside three to eight other runs on the other six cores. It passed in 5,840 s (97.3
+minutes) with 191.7 core-minutes, within the 100-minute target by 2.7 minutes. Its conversion bench
+started 34 minutes into the run and took 53.4 minutes, and transfer took 92.6 core-minutes. That commit
+lacks the latch monitor, whose 3 to 6% more timepoints in the loop decks would bring this tree to
+about the 100-minute target on two cores (an estimate, since this tree was not run there). A machine 1.85 to 2.85 times slower
+than this one, as the second machine of the built converter's review was, is not covered: its
+conversion bench alone would take 1.5 to 2.2 hours. Each bench's time-out is at least four times its
 run above (conversion 240 minutes, transfer 160, offset 20), taken from runs under load, since no idle
 run of this tree was made.
 

@@ -41,7 +41,7 @@ away. The loop benches drive CLK through 1 kOhm with edges of 0.5 ns.
 | RST_N low | clears the decimator at once. RST_N must stay low until VDD is within its range, as the SoC's power-on reset holds it. |
 | RST_N release | passes two synchronizer flops, then a hold-off of 16 cycles (62 us) keeps the integrators reset while the bias starts. The common-mode feedback of both OTAs is preset through every reset, so it needs no settling time of its own. |
 | START | sampled on a rising CLK edge. A START during the hold-off, or in the two synchronizer cycles after the release, is kept and starts the first conversion when the hold-off ends. A START during a conversion is ignored. |
-| Conversion | 2 reset cycles and 256 integrating cycles, 258 cycles (1 ms). The integrators' reset is held past the rising CLK edge until P2D has fallen, and released 1.7 to 3.9 ns after P2D and 9.8 to 17.6 ns before P1 rises (bench clockgen, clock generator as a schematic, CI run on commit d8171d0). Each decision is registered on the rising CLK edge after its strobe. |
+| Conversion | 2 reset cycles and 256 integrating cycles, 258 cycles (1 ms). The integrators' reset is held past the rising CLK edge until P2D has fallen, and released 1.7 to 3.9 ns after P2D and 9.8 to 17.6 ns before P1 rises (bench clockgen, clock generator as a schematic, CI run on commit 105fa59). Each decision is registered on the rising CLK edge after its strobe. |
 | D and DONE | D is loaded, with the last decision, and DONE rises on the rising edge that ends the 256th integrating cycle. D holds its word until the next one is loaded. |
 | DONE falls | at the START that a conversion from idle takes, or as integration begins when START is held high |
 
@@ -57,15 +57,15 @@ not met yet or not measured, and signoff/pending gives their best figures.
 
 <!-- table: written by doc/spec_table.py -->
 
-Figures from `signoff run signoff/adc.toml`, CI script in a clean clone of commit d8171d0, 24 December 2026. Each cell is the worst value printed at that corner, and the margin is the worst over the corners.
+Figures from `signoff run signoff/adc.toml`, CI script in a clean clone of commit 105fa59, 25 December 2026. Each cell is the worst value printed at that corner, and the margin is the worst over the corners.
 
 | Row | Limit | tt | slow_cold | fast_hot | Margin | Source |
 |---|---|---|---|---|---|---|
 | conversion | at most 65 LSB | 1.00 | 2.00 | 1.00 | 63.0 | transistors, ota1 and sampler1 extracted |
 | conversion_typical | at most 0 LSB | 0 |  |  | 0 | transistors, ota1 and sampler1 extracted |
-| inl | at most 4 LSB | 0.167 | 0.0837 | 0.0837 | 3.83 | transistors, ota1 and sampler1 extracted |
-| gain_error | at most 2 %FS | 0.0184 | 0.0781 | 0.0046 | 1.92 | transistors, ota1 and sampler1 extracted |
-| offset | -8 to 8 mV | -0.110 | -0.110 | -0.110 | 7.89 | transistors, ota1 and sampler1 extracted |
+| inl | at most 4 LSB | 0.251 | 0.586 | 0.251 | 3.41 | transistors, ota1 and sampler1 extracted |
+| gain_error | at most 2 %FS | 0.0230 | 0.0781 | 0.0046 | 1.92 | transistors, ota1 and sampler1 extracted |
+| offset | -8 to 8 mV | -0.110 | -0.276 | -0.165 | 7.72 | transistors, ota1 and sampler1 extracted |
 | offset_mismatch | -8 to 8 mV | -4.72 |  |  | 3.28 | transistors, ota1 and sampler1 extracted, ten mismatch samples |
 | settling | at most 1.5 us | 0.909 | 1.27 | 0.635 | 0.230 | transistors, ota1 and sampler1 extracted |
 | ota1_phase_margin | at least 50 deg | 64.7 | 64.8 | 64.3 | 14.3 | transistors, ota1 and sampler1 extracted |
@@ -73,9 +73,9 @@ Figures from `signoff run signoff/adc.toml`, CI script in a clean clone of commi
 | ota2_phase_margin | at least 50 deg | 58.1 | 55.9 | 60.9 | 5.92 | schematic |
 | bias_startup | at most 20 us | 1.32 | 2.14 | 0.888 | 17.9 | schematic |
 | sndr | at least 74 dB | 79.0 | 79.2 | 78.7 | 4.70 | model |
-| model_agreement | at most 0.05 %FS | 0.0204 | 0.0449 | 0.0163 | 0.0051 | model against transistors |
-| power | at most 30 uW | 28.1 |  |  | 1.92 | transistors, ota1 and sampler1 extracted |
-| power_stretch (stretch) | at most 20 uW | 28.1 |  |  | -8.08 (missed) | transistors, ota1 and sampler1 extracted |
+| model_agreement | at most 0.05 %FS | 0.0245 | 0.0449 | 0.0204 | 0.0051 | model against transistors |
+| power | at most 30 uW | 27.6 |  |  | 2.40 | transistors, ota1 and sampler1 extracted |
+| power_stretch (stretch) | at most 20 uW | 27.6 |  |  | -7.60 (missed) | transistors, ota1 and sampler1 extracted |
 | logic_bench | at most 0 | 0 |  |  | 0 | RTL and gates (Icarus) |
 | logic_reset | at most 0 | 0 |  |  | 0 | RTL and gates (Icarus) |
 | flow_drc | at most 0 | 0 |  |  | 0 | routed decimator (OpenROAD) |
@@ -104,7 +104,7 @@ The sum at tt is 15.4 uA, about 28 uW at 1.8 V with the reference, inside the 30
 20 uW stretch goal. ota1 draws 2.3 times its budget, because its extracted settling at slow_cold is
 limited by the slewing of its class-A output stage, and its replica reference adds about 0.45 uA. The
 whole-ADC conversion with the decimator as transistors (bench conversion, tt, +0.3 V, ota1 and sampler1
-extracted, in the sign-off run of section 4) measured 28.08 uW over the conversion, and its word
+extracted, in the sign-off run of section 4) measured 27.60 uW over the conversion, and its word
 equalled the word of its own bitstream (22,015). That bench runs with ngspice's bypass for speed, which
 read the power 2.3% higher in an otherwise equal pair of runs with an earlier clock-edge aid (27.29
 against 26.68 uW, 24 December; design notes, section 5).
