@@ -79,6 +79,10 @@ commits d8171d0 and adf0375 took 57.8 and 59.5 minutes and 195.9 and 298.7 core-
 with whole-conversion offset samples (118.0 core-minutes) and the Sparse solver in the co-simulated
 decks.
 
+A second CI run, on commit 024192a, which changes only documents, took 3,150 s (52.5 minutes) and 159.5
+core-minutes of user time (160.6 with system time), with the same timepoints in every bench, so the
+same work varies by about 5% in wall time and 7% in core time between runs on this machine.
+
 The offset samples now integrate 64 cycles, which reads each of the ten mismatch samples within
 0.03 mV of its whole conversion, and KLU took 14% off the co-simulated decks with the same figures
 (design notes, sections 8 and 10). The loop decks copy the comparator's latch difference onto a
