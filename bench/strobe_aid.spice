@@ -23,7 +23,8 @@
 * inputs of 0.3 to 8 mV right at each corner, where without it 0 to 69 of 120
 * went wrong; it added about 10% to that deck's timepoints (design notes,
 * section 9). The corners below stay, since without them the strobe's edge
-* is crossed in one long step and 13 to 17 of 120 still went wrong.
+* is crossed in one long step, and with a 1 pF copy but no corners 13 to 17
+* of 120 still went wrong.
 *
 * The window cannot shrink to the strobe alone. The clock generator's
 * simulated timing moves with the steps before the strobe, and with corners
