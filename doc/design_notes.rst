@@ -1283,8 +1283,9 @@ from its cycle count, without acc1. The failures below were met on the way. Runs
        right at each corner, where 0 to 69 of 120 went wrong without it. A longer comparator tail
        (L of 0.5, 1, 2 and 4 um) was tried first and gave 0 to 96 wrong of 120 with no trend, so the
        comparator is unchanged. Transfer made no wrong decision at any corner, with 4 to 6% more
-       timepoints (219,981 to 223,447 against 211,293 to 211,507) and words within 2 LSB of the CI
-       run (inl 0.25, 0.59 and 0.25 LSB at tt, slow_cold and fast_hot). make powerup at fast_hot read
+       timepoints (219,981 to 223,447 against 211,293 to 211,507) and conversion errors of at most
+       2 LSB, as in the CI run (inl 0.25, 0.59 and 0.25 LSB at tt, slow_cold and fast_hot against
+       0.17, 0.08 and 0.08). make powerup at fast_hot read
        the first word 0 LSB off after both ramps with no wrong decision. bit_timing read the same
        margins within 0.07 ns.
      - comparator copy at the loop decks' settings, 120 cycles a run, every corner (deck not kept);
