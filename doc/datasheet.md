@@ -112,13 +112,15 @@ against 26.68 uW, 24 December; design notes, section 5).
 ## 6. Noise
 
 The noise figures are estimates from .noise with the phases held in P2, referred to the OTA's
-differential input (`signoff sim signoff/adc.toml ota1_noise ota2_noise`, 23 December 2026). ngspice
+differential input (`signoff sim signoff/adc.toml ota1_noise --corner C`, and the same for ota2_noise,
+at tt, slow_cold and fast_hot on commit 0614a3d, 25 December 2026, with ota1 extracted and ota2 as its
+schematic). ngspice
 has no periodic noise analysis, so no clocked figure here is a simulation of the switched circuit. The
 band is 0.25 to 500 Hz.
 
 | OTA | Thermal floor (nV/rtHz) | Flicker corner (kHz) | Band (uV rms) |
 |---|---|---|---|
-| ota1 (extracted), tt, slow_cold, fast_hot | 118, 117, 122 | 12.1, 11.5, 12.5 | 30.1, 29.2, 31.7 |
+| ota1 (extracted), tt, slow_cold, fast_hot | 117, 116, 121 | 7.6, 7.3, 7.7 | 21.0, 20.5, 21.9 |
 | ota2 (schematic), tt, slow_cold, fast_hot | 154, 158, 153 | 35.3, 31.6, 38.6 | 52.8, 52.4, 54.1 |
 
 The model carries the kT/C noise of Cs1 (4kT/C a cycle), ota1's thermal noise over its settling
