@@ -62,21 +62,24 @@ pending:
 # Conversions
 # ---------------------------------------------------------------------------
 
-# One conversion at tt with the decimator co-simulated, in a few minutes:
-# make convert VIN=0.3
+# One whole conversion at tt with the decimator co-simulated (bench/convert.sp):
+# make convert VIN=0.3. It took 13.6 minutes at a load of about 1, and its
+# time-out is 60 minutes, over four times that.
 VIN ?= 0.3
 
-build/convert/convert.sp: bench/offset.sp Makefile
+# Both files are written anew at each call, since VIN is not a file that make
+# can compare.
+build/convert/convert.sp: bench/convert.sp FORCE
 	mkdir -p $(@D)
-	sed 's/^VIN   vin 0 0$$/VIN   vin 0 $(VIN)/' $< > $@
+	sed 's/^VIN   vin 0 .*$$/VIN   vin 0 $(VIN)/' $< > $@
 	grep -q '^VIN   vin 0 $(VIN)$$' $@
 
-build/convert/convert.toml: signoff/adc.toml Makefile
+build/convert/convert.toml: signoff/adc.toml FORCE
 	mkdir -p $(@D)
 	printf '%s\n' '# written by the Makefile: one co-simulated conversion on top of signoff/adc.toml' \
 	  'include = "signoff/adc.toml"' '' '[[bench]]' 'name    = "convert"' \
 	  'deck    = "build/convert/convert.sp"' \
-	  'post    = "python3 -m bench.measure convert --input=$(VIN)"' > $@
+	  'post    = "python3 -m bench.measure convert --input=$(VIN)"' 'minutes = 60' > $@
 
 convert: all build/convert/convert.sp build/convert/convert.toml
 	$(SIGNOFF) sim build/convert/convert.toml convert --corner tt --out build/convert/run -j 1
@@ -102,3 +105,5 @@ plots: all
 
 clean:
 	rm -rf build
+
+FORCE:
