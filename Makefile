@@ -63,8 +63,9 @@ pending:
 # ---------------------------------------------------------------------------
 
 # One whole conversion at tt with the decimator co-simulated (bench/convert.sp):
-# make convert VIN=0.3. It took 13.6 minutes at a load of about 1, and its
-# time-out is 60 minutes, over four times that.
+# make convert VIN=0.3. Its run at tt took 12.0 minutes (76,087 timepoints)
+# with nothing else running, and its time-out is 60 minutes, over four times
+# that.
 VIN ?= 0.3
 
 # Both files are written anew at each call, since VIN is not a file that make

@@ -128,11 +128,12 @@ SIGNOFF OPEN means that all that failed is on the pending list, signoff/pending.
 On a fresh machine with the SKY130 PDK, ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout and
 signoff on the path:
 
-    make convert VIN=0.3   # one conversion at tt, decimator co-simulated, about 8 minutes
+    make convert VIN=0.3   # one whole conversion at tt, decimator co-simulated, about 13 minutes
     make test              # builds from source and runs the project's own tests
 
 `make convert` prints the input, the word, the 12-bit code and the input that the word reads (for 0.3 V:
-word 22018, code 2959, +0.30011 V, in 467 s on commit 30e7dae at a load of about 2, 24 December).
+word 22016, code 2958, +0.30000 V, in 731 s with its build in a fresh clone of commit bc99175, with
+nothing else running, 25 December).
 `make conversion` runs the whole ADC with the decimator as its kit transistors at tt, the bench that
 CI runs for conversion_typical and power (about an hour). Outside CI, `make netlist-check` runs the
 decimator's transistor netlist alone for one conversion (about 30 to 50 minutes), `make powerup` the
