@@ -83,6 +83,11 @@ A second CI run, on commit 024192a, which changes only documents, took 3,150 s (
 core-minutes of user time (160.6 with system time), with the same timepoints in every bench, so the
 same work varies by about 5% in wall time and 7% in core time between runs on this machine.
 
+The CI run on commit 381e16e (25 December, a later machine of the same kind, in a clean clone with
+nothing else of the project's running) passed in 4,783 s (79.7 minutes) with 328.3 core-minutes of
+user time. Its conversion bench took the same 68,435 timepoints in 73.8 minutes against 47.3, so that
+machine ran the same work about 1.5 times slower than the one above.
+
 The offset samples now integrate 64 cycles, which reads each of the ten mismatch samples within
 0.03 mV of its whole conversion, and KLU took 14% off the co-simulated decks with the same figures
 (design notes, sections 8 and 10). The loop decks copy the comparator's latch difference onto a
