@@ -84,7 +84,7 @@ core-minutes of user time (160.6 with system time), with the same timepoints in 
 same work varies by about 5% in wall time and 7% in core time between runs on this machine.
 
 The CI run on commit 381e16e (25 December, a later machine of the same kind, in a clean clone with
-nothing else of the project's running) passed in 4,783 s (79.7 minutes) with 328.3 core-minutes of
+no other run of this project beside it) passed in 4,783 s (79.7 minutes) with 328.3 core-minutes of
 user time. Its conversion bench took the same 68,435 timepoints in 73.8 minutes against 47.3, so that
 machine ran the same work about 1.5 times slower than the one above.
 
@@ -138,7 +138,8 @@ signoff on the path:
 
 `make convert` prints the input, the word, the 12-bit code and the input that the word reads (for 0.3 V:
 word 22016, code 2958, +0.30000 V, in 731 s with its build in a fresh clone of commit bc99175, with
-nothing else running, 25 December).
+nothing else running, 25 December; ota1 and sampler1 extracted, the other blocks as schematics and the
+decimator as its co-simulated RTL).
 `make conversion` runs the whole ADC with the decimator as its kit transistors at tt, the bench that
 CI runs for conversion_typical and power (about an hour). Outside CI, `make netlist-check` runs the
 decimator's transistor netlist alone for one conversion (about 30 to 50 minutes), `make powerup` the

@@ -114,9 +114,8 @@ against 26.68 uW, 24 December; design notes, section 5).
 The noise figures are estimates from .noise with the phases held in P2, referred to the OTA's
 differential input (`signoff sim signoff/adc.toml ota1_noise --corner C`, and the same for ota2_noise,
 at tt, slow_cold and fast_hot on commit 0614a3d, 25 December 2026, with ota1 extracted and ota2 as its
-schematic). ngspice
-has no periodic noise analysis, so no clocked figure here is a simulation of the switched circuit. The
-band is 0.25 to 500 Hz.
+schematic). ngspice has no periodic noise analysis, so no clocked figure here is a simulation of the
+switched circuit. The band is 0.25 to 500 Hz.
 
 | OTA | Thermal floor (nV/rtHz) | Flicker corner (kHz) | Band (uV rms) |
 |---|---|---|---|
