@@ -267,7 +267,9 @@ def draw_mos(canvas, device, x0):
     strip = (width + 0.14, width + 0.41)
     canvas.box("poly", xd + SD, strip[0], xc + 0.165, strip[1])
     canvas.box("licon", xc - 0.085, strip[0] + 0.05, xc + 0.085, strip[1] - 0.05)
-    canvas.box("npc", xc - 0.185, strip[0], xc + 0.185, strip[1] + 0.05)
+    # npc encloses the poly contact by 0.10 on every side, and its lower
+    # edge stays 0.09 above the diffusion, the least npc-to-gate space
+    canvas.box("npc", xc - 0.185, strip[0] - 0.05, xc + 0.185, strip[1] + 0.05)
     canvas.box("li", xc - 0.085, strip[0] - 0.03, xc + 0.085, strip[1] + 0.05)
     canvas.box("mcon", xc - 0.085, strip[0] + 0.05, xc + 0.085, strip[1] - 0.05)
     canvas.box("met1", xc - 0.115, strip[0] - 0.01, xc + 0.115, strip[1] + 0.06)
