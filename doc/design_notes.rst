@@ -857,8 +857,14 @@ port is labelled on its track. VSS is the only substrate tap.
        the tail units are interleaved about the mirror's unit device. Capacitors lie in a row above
        the upper channel.
 
-DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass on both cells, with the
-schematics' estimated wire loads left out, since LVS refuses ideal elements.
+DRC (the kit's KLayout deck of manufacturing rules, sky130A_mr.drc, as signoff runs it, and Magic's
+drc(full) style, both run again on commit 3a1c5c2), LVS and extraction pass on both cells, with the
+schematics' estimated wire loads left out, since LVS refuses ideal elements. The kit's other KLayout
+deck, sky130A.lydrc, run with its front-end rules on (one thread, on commit 3a1c5c2), reports no
+licon.15 on either cell. It reports 80 licon.7 on the contacts of ota1's poly resistor heads, 14
+licon.12 on sampler1's decoupling devices, 10 um wide, and 39 m3.3ab and 18 m4.5ab as edge pairs
+that lie on one line. These were read from the markers' coordinates only and have not been worked
+on.
 
 .. list-table::
    :header-rows: 1
@@ -868,6 +874,12 @@ schematics' estimated wire loads left out, since LVS refuses ideal elements.
      - Cause
      - Fix
      - Run
+   * - licon.15 on every gate contact, 80 in ota1 and 46 in sampler1, from sky130A.lydrc with its
+       front-end rules on
+     - The npc box of the gate strip began at the strip's lower edge, 0.05 um below the contact,
+       where the rule asks 0.10 um. signoff's deck has no such rule.
+     - npc begins 0.05 um lower, 0.09 um above the diffusion, the least npc-to-gate space.
+     - sky130A.lydrc, ota1 and sampler1, commit 3a1c5c2
    * - 500 capm.11 errors on the first sampler1 array
      - Third-metal lane wires passed 0.9 um from the capm of the next unit, and the rule asks 1.34 um
        from unrelated third metal. The dummy tabs sat as close to the row above.
