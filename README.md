@@ -88,6 +88,11 @@ no other run of this project beside it) passed in 4,783 s (79.7 minutes) with 32
 user time. Its conversion bench took the same 68,435 timepoints in 73.8 minutes against 47.3, so that
 machine ran the same work about 1.5 times slower than the one above.
 
+The CI run on commit 392902b (26 December, 8 cores, in a clean clone with an empty HOME and no other
+run of this project beside it) passed in 3,026 s (50.4 minutes) with 180.8 core-minutes of user time
+and 1.9 of system time, by `/usr/bin/time -v`. Its conversion bench took the same 68,435 timepoints in
+47.5 minutes, against 47.3 on commit 105fa59, so that machine ran at the speed of the first one above.
+
 The offset samples now integrate 64 cycles, which reads each of the ten mismatch samples within
 0.03 mV of its whole conversion, and KLU took 14% off the co-simulated decks with the same figures
 (design notes, sections 8 and 10). The loop decks copy the comparator's latch difference onto a
