@@ -92,6 +92,9 @@ The CI run on commit 392902b (26 December, 8 cores, in a clean clone with an emp
 run of this project beside it) passed in 3,026 s (50.4 minutes) with 180.8 core-minutes of user time
 and 1.9 of system time, by `/usr/bin/time -v`. Its conversion bench took the same 68,435 timepoints in
 47.5 minutes, against 47.3 on commit 105fa59, so that machine ran at the speed of the first one above.
+A second run there, on commit b65666d (which changes only this README), in a clean clone beside the
+main checkout so that signoff also compared the lock, passed in 2,780 s (46.3 minutes) with 163.8
+core-minutes of user time, its conversion bench 43.9 minutes with the same timepoints.
 
 The offset samples now integrate 64 cycles, which reads each of the ten mismatch samples within
 0.03 mV of its whole conversion, and KLU took 14% off the co-simulated decks with the same figures
